@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+VENV ?= build/venv
+
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+RTL := rtl/impel_sequencer.sv
+COSIM := build/rtl/impel_cosim.vvp
+
+.PHONY: all netlists rtl test pytest signoff measure clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(dir $@) $<
+	@test -s $@
+
+rtl: $(COSIM)
+
+$(COSIM): rtl/impel_cosim.sv $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/impel_cosim.sv $(RTL)
+
+pytest:
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: netlists rtl
+	@set -e; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config; \
+	done
+
+test: netlists rtl pytest signoff
+
+# the channel post prints the recovered admittance beside the sensor's analytic one
+measure: netlists rtl
+	signoff sim signoff/impel.toml channel --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,146 @@
+IMPEL channel at 2.4 kHz in band 3, on the bench sensor and on a reference resistor
+
+.include $ROOT/spice/dac.spice
+.include $ROOT/spice/sar_adc.spice
+.include $ROOT/spice/impel_channel.spice
+
+* keep rref in step with the post's --reference-ohm
+.param rref=1.8meg
+
+* one channel with its own bench supplies, references and bias, so its current is its own
+.subckt rig DRV SNS CMP
++ sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0
++ int_rst band_en2 band_en1 band_en0 track b7 b6 b5 b4 b3 b2 b1 b0 d1 d0 cmp_clk
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 10
+vcom vcom_src 0 {vdd/2}
+rcom vcom_src vcom 100
+vrefp vrefp_src 0 {vdd/2+0.6}
+rrefp vrefp_src vrefp 100
+vrefn vrefn_src 0 {vdd/2-0.6}
+rrefn vrefn_src vrefn 100
+vbias vbias_src 0 0
+ibias vbias_src ibias 100n
+rbias vbias_src ibias 1g
+
+* sequencer outputs through a real source impedance
+rs16 sel16 s16 1k
+rs15 sel15 s15 1k
+rs14 sel14 s14 1k
+rs13 sel13 s13 1k
+rs12 sel12 s12 1k
+rs11 sel11 s11 1k
+rs10 sel10 s10 1k
+rs9 sel9 s9 1k
+rs8 sel8 s8 1k
+rs7 sel7 s7 1k
+rs6 sel6 s6 1k
+rs5 sel5 s5 1k
+rs4 sel4 s4 1k
+rs3 sel3 s3 1k
+rs2 sel2 s2 1k
+rs1 sel1 s1 1k
+rs0 sel0 s0 1k
+rrst int_rst rst 1k
+rbe2 band_en2 be2 1k
+rbe1 band_en1 be1 1k
+rbe0 band_en0 be0 1k
+rtrk track trk 1k
+rb7 b7 p7 1k
+rb6 b6 p6 1k
+rb5 b5 p5 1k
+rb4 b4 p4 1k
+rb3 b3 p3 1k
+rb2 b2 p2 1k
+rb1 b1 p1 1k
+rb0 b0 p0 1k
+rd1 d1 q1 1k
+rd0 d0 q0 1k
+rclk cmp_clk clk 1k
+
+xchannel vdd 0 vcom vrefp vrefn ibias DRV SNS
++ s16 s15 s14 s13 s12 s11 s10 s9 s8 s7 s6 s5 s4 s3 s2 s1 s0
++ rst be2 be1 be0 trk p7 p6 p5 p4 p3 p2 p1 p0 q1 q0 clk CMP impel_channel
+.ends rig
+
+* bench sensor: 100 ohm in series with 20 pF parallel to 4 Mohm
+rser drv_s sensor_mid 100
+cpar sensor_mid sns_s 20p
+rpar sensor_mid sns_s 4meg
+xsensor drv_s sns_s cmp_s
++ s_sel16 s_sel15 s_sel14 s_sel13 s_sel12 s_sel11 s_sel10 s_sel9 s_sel8 s_sel7 s_sel6 s_sel5
++ s_sel4 s_sel3 s_sel2 s_sel1 s_sel0 s_int_rst s_band_en2 s_band_en1 s_band_en0 s_track
++ s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk rig
+
+* reference resistor, the magnitude calibration
+rref drv_r sns_r {rref}
+xreference drv_r sns_r cmp_r
++ r_sel16 r_sel15 r_sel14 r_sel13 r_sel12 r_sel11 r_sel10 r_sel9 r_sel8 r_sel7 r_sel6 r_sel5
++ r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_int_rst r_band_en2 r_band_en1 r_band_en0 r_track
++ r_b7 r_b6 r_b5 r_b4 r_b3 r_b2 r_b1 r_b0 r_d1 r_d0 r_cmp_clk rig
+
+* bench control: reset, start, band 3
+vrst rst_src 0 pwl(0 0 5u 0 5.02u {vdd})
+rrst_n rst_src rst_n 1k
+vstart start_src 0 pwl(0 0 10u 0 10.02u {vdd} 12u {vdd} 12.02u 0)
+rstart start_src start 1k
+vband band_src 0 {vdd}
+rband1 band_src band1 1k
+rband0 band_src band0 1k
+
+.model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
+
+* one sequencer a channel, each writing its own code stream
+.model sequencer_s d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+codes:codes_sensor.txt"]
+.model sequencer_r d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+codes:codes_reference.txt"]
+
+ain_s [rst_n start band1 band0 cmp_s] [ds_rst_n ds_start ds_band1 ds_band0 ds_cmp] to_digital
+aseq_s [ds_rst_n ds_start ds_band1 ds_band0 ds_cmp]
++ [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 ds_sel8 ds_sel7 ds_sel6
++  ds_sel5 ds_sel4 ds_sel3 ds_sel2 ds_sel1 ds_sel0 ds_int_rst ds_band_en2 ds_band_en1 ds_band_en0
++  ds_track ds_b7 ds_b6 ds_b5 ds_b4 ds_b3 ds_b2 ds_b1 ds_b0 ds_d1 ds_d0 ds_cmp_clk ds_dvalid ds_done]
++ sequencer_s
+aout_s [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 ds_sel8 ds_sel7 ds_sel6
++  ds_sel5 ds_sel4 ds_sel3 ds_sel2 ds_sel1 ds_sel0 ds_int_rst ds_band_en2 ds_band_en1 ds_band_en0
++  ds_track ds_b7 ds_b6 ds_b5 ds_b4 ds_b3 ds_b2 ds_b1 ds_b0 ds_d1 ds_d0 ds_cmp_clk ds_done]
++ [s_sel16 s_sel15 s_sel14 s_sel13 s_sel12 s_sel11 s_sel10 s_sel9 s_sel8 s_sel7 s_sel6 s_sel5
++  s_sel4 s_sel3 s_sel2 s_sel1 s_sel0 s_int_rst s_band_en2 s_band_en1 s_band_en0 s_track
++  s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk s_done] to_analog
+rdone_s s_done 0 1meg
+
+ain_r [rst_n start band1 band0 cmp_r] [dr_rst_n dr_start dr_band1 dr_band0 dr_cmp] to_digital
+aseq_r [dr_rst_n dr_start dr_band1 dr_band0 dr_cmp]
++ [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
++  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
++  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk dr_dvalid dr_done]
++ sequencer_r
+aout_r [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
++  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
++  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk]
++ [r_sel16 r_sel15 r_sel14 r_sel13 r_sel12 r_sel11 r_sel10 r_sel9 r_sel8 r_sel7 r_sel6 r_sel5
++  r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_int_rst r_band_en2 r_band_en1 r_band_en0 r_track
++  r_b7 r_b6 r_b5 r_b4 r_b3 r_b2 r_b1 r_b0 r_d1 r_d0 r_cmp_clk] to_analog
+
+.control
+save drv_s sns_s drv_r sns_r s_done
++ v.xsensor.vdd#branch v.xsensor.vcom#branch v.xsensor.vrefp#branch v.xsensor.vrefn#branch
++ v.xsensor.vbias#branch
+tran 1u 3.52m 0 2u
+
+* mean current of the sensor channel from START to DONE, every bench source counted
+meas tran t_done when v(s_done)=0.9 rise=1
+meas tran i_vdd avg v.xsensor.vdd#branch from=12u to=t_done
+meas tran i_vcom avg v.xsensor.vcom#branch from=12u to=t_done
+meas tran i_vrefp avg v.xsensor.vrefp#branch from=12u to=t_done
+meas tran i_vrefn avg v.xsensor.vrefn#branch from=12u to=t_done
+meas tran i_bias avg v.xsensor.vbias#branch from=12u to=t_done
+let idd_ua = 1e6 * (abs(i_vdd) + abs(i_vcom) + abs(i_vrefp) + abs(i_vrefn) + abs(i_bias))
+echo "idd_ua = $&idd_ua"
+
+let electrode_sensor = v(drv_s) - v(sns_s)
+let electrode_reference = v(drv_r) - v(sns_r)
+wrdata electrode_sensor.txt electrode_sensor
+wrdata electrode_reference.txt electrode_reference
+.endc
+.end

@@ -1,0 +1,25 @@
+.subckt impel_channel VDD VSS VCOM VREFP VREFN IBIAS DRV SNS
++ SEL[16] SEL[15] SEL[14] SEL[13] SEL[12] SEL[11] SEL[10] SEL[9] SEL[8] SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0]
++ INT_RST BAND_EN[2] BAND_EN[1] BAND_EN[0]
++ TRACK B[7] B[6] B[5] B[4] B[3] B[2] B[1] B[0] D[1] D[0] CMP_CLK CMP
+
+xbias VDD VSS IBIAS ib_refa ib_refb ib_out ib_cnv ib_int impel_bias
+
+xdac VDD VSS VREFP VREFN
++ SEL[16] SEL[15] SEL[14] SEL[13] SEL[12] SEL[11] SEL[10] SEL[9] SEL[8] SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0]
++ ib_refa ib_refb ib_out DRV dac
+
+xconveyor VDD VSS VCOM SNS sum ib_cnv conveyor
+
+xintegrator VDD VSS VCOM sum vint INT_RST BAND_EN[2] BAND_EN[1] BAND_EN[0] ib_int integrator
+
+xadc VDD VSS vint VREFP VREFN VCOM TRACK
++ B[7] B[6] B[5] B[4] B[3] B[2] B[1] B[0] D[1] D[0] CMP_CLK CMP sar_adc
+
+* wire load estimates between blocks
+cw_sum sum VSS 30f
+cw_vint vint VSS 40f
+cw_drv DRV VSS 60f
+cw_sns SNS VSS 60f
+
+.ends impel_channel

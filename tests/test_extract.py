@@ -1,0 +1,173 @@
+import cmath
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from impel import extract, harmonics, post
+from tests import synthetic
+
+CASES = Path(__file__).parent / "cases"
+VOLTAGE = 0.2 * complex(1, 0)
+
+
+def recovered(stream, lsb=synthetic.LSB):
+    frequency = extract.stream_frequency(stream)
+    return extract.current_phasor(stream.windows, frequency, lsb, synthetic.CAP) / VOLTAGE
+
+
+# one admittance in each quadrant, none at 45 deg, so a swapped I and Q moves every phase
+@pytest.mark.parametrize("phase_deg", [50.3, 128.0, -151.0, -37.0])
+def test_known_phase_in_each_quadrant(phase_deg):
+    admittance = cmath.rect(0.392e-6, math.radians(phase_deg))
+    stream = synthetic.response(admittance, VOLTAGE, lsb=1e-6)
+
+    magnitude, phase = extract.errors(recovered(stream, lsb=1e-6), admittance)
+
+    assert magnitude < 0.1
+    assert phase < 0.1
+
+
+def test_swapped_quarters_are_caught():
+    admittance = cmath.rect(0.392e-6, math.radians(50.3))
+    stream = synthetic.response(admittance, VOLTAGE, lsb=1e-6)
+    for window in stream.windows:
+        window.codes[1], window.codes[3] = window.codes[3], window.codes[1]
+
+    magnitude, phase = extract.errors(recovered(stream, lsb=1e-6), admittance)
+
+    assert magnitude > 1 or phase > 1
+
+
+def test_sensor_at_typical_swing():
+    expected = extract.sensor_admittance(synthetic.FREQUENCY)
+    stream = synthetic.response(expected, VOLTAGE)
+
+    magnitude, phase = extract.errors(recovered(stream), expected)
+
+    assert abs(expected) == pytest.approx(0.3919e-6, rel=1e-3)
+    assert math.degrees(cmath.phase(expected)) == pytest.approx(50.3, abs=0.1)
+    assert magnitude < 1.0
+    assert phase < 1.0
+
+
+def test_factor_of_two_and_sign_are_caught():
+    expected = extract.sensor_admittance(synthetic.FREQUENCY)
+    stream = synthetic.response(expected, VOLTAGE, lsb=1e-6)
+    measured = recovered(stream, lsb=1e-6)
+
+    assert extract.errors(2 * measured, expected)[0] > 50
+    assert extract.errors(-measured, expected)[1] > 170
+    assert extract.errors(measured.conjugate(), expected)[1] > 90
+
+
+def test_dithered_windows_average():
+    """Four dithered windows beat four windows that repeat one threshold."""
+    worst_dithered = worst_plain = 0.0
+    for phase_deg in np.linspace(0, 90, 19):
+        admittance = cmath.rect(0.392e-6, math.radians(phase_deg))
+        dithered = synthetic.response(admittance, VOLTAGE)
+        plain = synthetic.response(admittance, VOLTAGE, dithers=(0, 0, 0, 0))
+        worst_dithered = max(worst_dithered, extract.errors(recovered(dithered), admittance)[0])
+        worst_plain = max(worst_plain, extract.errors(recovered(plain), admittance)[0])
+
+    assert worst_dithered < 0.6 * worst_plain
+
+
+def test_reference_resistor_reads_zero_phase_and_calibrates():
+    reference_ohm = 1.8e6
+    stream = synthetic.response(1 / reference_ohm, VOLTAGE, lsb=1e-6)
+    measured = recovered(stream, lsb=1e-6)
+
+    assert abs(math.degrees(cmath.phase(measured))) < 0.1
+    assert extract.gain_from_reference(0.5 * measured, reference_ohm) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_voltage_fundamental_on_a_staircase():
+    frequency = synthetic.FREQUENCY
+    period = 1 / frequency
+    times = np.linspace(-period, 3 * period, 64001)
+    steps = np.round(times * 32 * frequency)
+    volts = 0.9 + 0.2 * np.sin(2 * math.pi * steps / 32)
+
+    phasor = extract.voltage_fundamental(times, volts, frequency, 0.0, 2)
+
+    sinc = math.sin(math.pi / 32) / (math.pi / 32)
+    assert abs(phasor) == pytest.approx(0.2 * sinc, rel=1e-3)
+    assert abs(math.degrees(cmath.phase(phasor))) < 0.2
+
+
+def test_voltage_record_must_cover_the_periods():
+    times = np.linspace(0, 1e-3, 100)
+    with pytest.raises(extract.StreamError, match="covers"):
+        extract.voltage_fundamental(times, np.zeros(100), 2400, 0.0, 8)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("empty.txt", "empty"),
+    ("truncated.txt", "truncated"),
+    ("garbled.txt", "expected"),
+    ("reordered.txt", "expected window"),
+    ("out_of_range.txt", "out of range"),
+])
+def test_bad_streams_fail(case, message):
+    with pytest.raises(extract.StreamError, match=message):
+        extract.read_stream(CASES / case)
+
+
+def test_good_stream_case_parses():
+    stream = extract.read_stream(CASES / "four_windows.txt")
+    assert len(stream.windows) == 4
+    assert stream.windows[2].codes == [128, 125, 90, 93, 128]
+
+
+def codes_for(admittance):
+    windows = [synthetic.integrator_codes(admittance * VOLTAGE, synthetic.CAP, synthetic.LSB, d,
+                                          origin=(2 * w + 1) / synthetic.FREQUENCY)
+               for w, d in enumerate(range(4))]
+    return synthetic.stream_text(windows)
+
+
+def write_run(folder, sensor_codes, reference_codes):
+    stream = extract.parse_stream(sensor_codes)
+    frequency = extract.stream_frequency(stream)
+    origin = extract.time_origin(stream)
+    times = np.linspace(origin - 1e-4, origin + 9 / frequency, 20001)
+    volts = abs(VOLTAGE) * np.sin(2 * math.pi * frequency * (times - origin))
+    for name, codes in (("sensor", sensor_codes), ("reference", reference_codes)):
+        (folder / f"codes_{name}.txt").write_text(codes)
+        np.savetxt(folder / f"electrode_{name}.txt", np.column_stack([times, volts]))
+
+
+def test_channel_post_prints_figures(tmp_path, capsys):
+    expected = extract.sensor_admittance(synthetic.FREQUENCY)
+    write_run(tmp_path, codes_for(expected), codes_for(1 / 1.8e6))
+
+    assert post.main(["--reference-ohm", "1.8e6", "--run", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mag_error_pct"]) < 1.5
+    assert float(printed["phase_error_deg"]) < 1.0
+    assert float(printed["reference_phase_deg"]) < 1.0
+    assert float(printed["expected_us"]) == pytest.approx(0.3919, rel=1e-3)
+
+
+def test_channel_post_fails_on_a_garbled_stream(tmp_path, capsys):
+    good = (CASES / "four_windows.txt").read_text()
+    write_run(tmp_path, good, good)
+    (tmp_path / "codes_reference.txt").write_text((CASES / "garbled.txt").read_text())
+    before = sorted(p.name for p in tmp_path.iterdir())
+
+    assert post.main(["--reference-ohm", "1.8e6", "--run", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "codes_reference.txt" in captured.err
+    assert sorted(p.name for p in tmp_path.iterdir()) == before
+
+
+@pytest.mark.parametrize("order", [(3, 6), (6, 3)])
+def test_worst_harmonic_picks_the_largest_in_either_order(order):
+    phasors = {1: 1.0, 2: 1e-4, 4: 1e-4, 5: 1e-4, 7: 1e-4}
+    phasors[order[0]] = 0.02
+    phasors[order[1]] = 0.001
+    assert harmonics.worst_harmonic_dbc(phasors) == pytest.approx(20 * math.log10(0.02))

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -120 -20 120 -20 {}
+L 4 -120 140 120 140 {}
+L 4 -120 -20 -120 140 {}
+L 4 120 -20 120 140 {}
+T {@symname} -40 -40 0 0 0.3 0.3 {}
+T {@name} 130 -40 0 0 0.2 0.2 {}
+B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout}
+L 4 -140 0 -120 0 {}
+T {VDD} -115 -6 0 0 0.2 0.2 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=VSS dir=inout}
+L 4 -140 20 -120 20 {}
+T {VSS} -115 14 0 0 0.2 0.2 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=VCOM dir=in}
+L 4 -140 40 -120 40 {}
+T {VCOM} -115 34 0 0 0.2 0.2 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=SNS dir=inout}
+L 4 -140 60 -120 60 {}
+T {SNS} -115 54 0 0 0.2 0.2 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=IOUT dir=inout}
+L 4 -140 80 -120 80 {}
+T {IOUT} -115 74 0 0 0.2 0.2 {}
+B 5 -142.5 97.5 -137.5 102.5 {name=IB dir=inout}
+L 4 -140 100 -120 100 {}
+T {IB} -115 94 0 0 0.2 0.2 {}
