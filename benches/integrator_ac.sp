@@ -34,6 +34,10 @@ shell sh $ROOT/benches/open_loop.sh integrator
 source integrator.cir
 op
 let supply = v(vdd)
+let idd_ua = -i(vdd) * 1e6
+let out_v = v(out)
+echo "idd_ua = $&idd_ua"
+echo "out_v = $&out_v"
 set high = "$&supply"
 
 * reset, band 3, band 0

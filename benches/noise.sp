@@ -27,7 +27,7 @@ isig 0 sns dc 0 ac 1
 xcon vdd 0 vcom sns iout ibc conveyor
 
 * integrator with a dc path far below the band, kept out of the noise
-rdc out iout 10g noisy=0
+rdc out iout 100meg noisy=0
 xint vdd 0 vcom iout out rst en2 en1 en0 ibi integrator
 xcl out cl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 rcl cl vcom 5k
@@ -43,6 +43,8 @@ ren2 en2_s en2 1k
 
 .control
 op
+let out_v = v(out)
+echo "out_v = $&out_v"
 let supply = v(vdd)
 set high = "$&supply"
 setplot const

@@ -65,7 +65,7 @@ rcmp cmp_src cmp 1k
 
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+codes:codes.txt"]
+.model sequencer d_cosim delay=500n simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+codes:codes.txt"]
 
 ain [rst_n start band1 band0 cmp] [x_rst_n x_start x_band1 x_band0 x_cmp] to_digital
 aseq [x_rst_n x_start x_band1 x_band0 x_cmp]
@@ -80,7 +80,7 @@ aout [x_sel16 x_sel15 x_sel14 x_sel13 x_sel12 x_sel11 x_sel10 x_sel9 x_sel8 x_se
 
 .control
 save drv sns
-tran 1u 3.6m 0 2u
+tran 1u 3.6m 0 0.5u
 let electrode = v(drv) - v(sns)
 wrdata electrode.txt electrode
 .endc

@@ -1,7 +1,10 @@
-// d_cosim maps the vectors onto the instance's bridge lists MSB first:
+// d_cosim lists the ports in declaration order, each vector MSB first:
 //   inputs  [4:0]  = RST_N START BAND[1] BAND[0] CMP
-//   outputs [34:0] = SEL[16] ... SEL[0] INT_RST BAND_EN[2] BAND_EN[1] BAND_EN[0]
-//                    TRACK B[7] ... B[0] D[1] D[0] CMP_CLK DVALID DONE
+//   taps    [16:0] = SEL[16] ... SEL[0]
+//   control [17:0] = INT_RST BAND_EN[2] BAND_EN[1] BAND_EN[0] TRACK B[7] ... B[0]
+//                    D[1] D[0] CMP_CLK DVALID DONE
+// The outputs are split in two vectors because ivlng stalls at time zero on a port wider than
+// 32 bits.
 //
 // channel bench instance (ngspice, $ROOT is the project root):
 //   .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp"]
@@ -21,7 +24,8 @@
 
 module impel_cosim (
   input  wire [4:0]  inputs,
-  output wire [34:0] outputs
+  output wire [16:0] taps,
+  output wire [17:0] control
 );
   logic        clk = 1'b0;
   longint      half_period_ps;
@@ -39,7 +43,8 @@ module impel_cosim (
   wire [7:0]  B, DOUT;
   wire [1:0]  D;
 
-  assign outputs = {SEL, INT_RST, BAND_EN, TRACK, B, D, CMP_CLK, DVALID, DONE};
+  assign taps    = SEL;
+  assign control = {INT_RST, BAND_EN, TRACK, B, D, CMP_CLK, DVALID, DONE};
 
   impel_sequencer sequencer (
     .CLK(clk), .RST_N(RST_N), .START(START), .BAND(BAND), .CMP(CMP),
@@ -55,22 +60,22 @@ module impel_cosim (
   end
 
   // code log
-  longint sample_ps;
-  logic [1:0] window;
+  longint sample_ps, done_ps;
+  logic   done_logged = 1'b0;
 
-  always @(negedge TRACK) begin
-    sample_ps = longint'($realtime * 1000.0);
-  end
+  always @(negedge TRACK) sample_ps = longint'($realtime * 1000.0);
+  always @(posedge DONE)  done_ps   = longint'($realtime * 1000.0);
 
-  always @(posedge clk)
+  // written one clock late, so the last code comes before the done line
+  always @(posedge clk) begin
     if (DVALID) begin
-      window = sequencer.conversion_window;
-      $fdisplay(codes, "%0d %0d %0d %0d", sample_ps, window, QIDX, DOUT);
+      $fdisplay(codes, "%0d %0d %0d %0d", sample_ps, sequencer.conversion_window, QIDX, DOUT);
       $fflush(codes);
     end
-
-  always @(posedge DONE) begin
-    $fdisplay(codes, "done %0d", longint'($realtime * 1000.0));
-    $fflush(codes);
+    if (DONE & ~done_logged) begin
+      $fdisplay(codes, "done %0d", done_ps);
+      $fflush(codes);
+    end
+    done_logged = DONE;
   end
 endmodule

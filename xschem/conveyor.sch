@@ -426,7 +426,7 @@ C {lab_pin.sym} 2100 960 0 1 {name=l136 lab=VSS}
 T {load, long for offset} 2140 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 960 0 0 {name=RZ0
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -436,7 +436,7 @@ C {lab_pin.sym} 2580 960 0 0 {name=l141 lab=VSS}
 T {lead zero, flat gain above it} 2640 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1280 0 0 {name=RZ1
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -446,7 +446,7 @@ C {lab_pin.sym} -20 1280 0 0 {name=l146 lab=VSS}
 T {lead zero, flat gain above it} 40 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 520 1280 0 0 {name=RZ2
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -456,7 +456,7 @@ C {lab_pin.sym} 500 1280 0 0 {name=l151 lab=VSS}
 T {lead zero, flat gain above it} 560 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 1280 0 0 {name=RZ3
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -466,7 +466,7 @@ C {lab_pin.sym} 1020 1280 0 0 {name=l156 lab=VSS}
 T {lead zero, flat gain above it} 1080 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1560 1280 0 0 {name=RZ4
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -476,7 +476,7 @@ C {lab_pin.sym} 1540 1280 0 0 {name=l161 lab=VSS}
 T {lead zero, flat gain above it} 1600 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 1280 0 0 {name=RZ5
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -486,7 +486,7 @@ C {lab_pin.sym} 2060 1280 0 0 {name=l166 lab=VSS}
 T {lead zero, flat gain above it} 2120 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 1280 0 0 {name=RZ6
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 2580 1280 0 0 {name=l171 lab=VSS}
 T {lead zero, flat gain above it} 2640 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RZ7
 W=0.35
-L=92
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -504,7 +504,7 @@ C {lab_pin.sym} 0 1570 0 1 {name=l174 lab=rz7}
 C {lab_pin.sym} 0 1630 0 1 {name=l175 lab=RZ}
 C {lab_pin.sym} -20 1600 0 0 {name=l176 lab=VSS}
 T {lead zero, flat gain above it} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=CC model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1600 0 0 {name=CC model=cap_mim_m3_1 W=35.4 L=35.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 1 {name=l179 lab=RZ}
 C {lab_pin.sym} 520 1630 0 1 {name=l180 lab=VSS}
 T {integrating cap of the boost loop} 560 1540 0 0 0.2 0.2 {}
@@ -692,7 +692,7 @@ C {lab_pin.sym} 20 2270 0 1 {name=l242 lab=VG}
 C {lab_pin.sym} -20 2240 0 0 {name=l243 lab=IB}
 C {lab_pin.sym} 20 2240 0 1 {name=l244 lab=VDD}
 T {follower bias, 800 na} 60 2180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2240 0 0 {name=CX model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2240 0 0 {name=CX model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 2210 0 1 {name=l247 lab=X}
 C {lab_pin.sym} 520 2270 0 1 {name=l248 lab=VSS}
 T {sets the follower loop crossover} 560 2180 0 0 0.2 0.2 {}

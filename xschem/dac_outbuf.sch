@@ -103,10 +103,10 @@ C {lab_pin.sym} 1520 170 0 1 {name=l30 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 200 0 0 {name=l31 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1520 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {sink 0.6 uA for 20 pF sensor} 1440 245 0 0 0.2 0.2 {}
+T {sink 0.6 ua for the 20 pf sensor} 1440 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1
-L=6
-W=20
+L=8
+W=30
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -122,10 +122,10 @@ C {lab_pin.sym} 1820 170 0 1 {name=l36 sig_type=std_logic lab=first}
 C {lab_pin.sym} 1780 200 0 0 {name=l37 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1820 230 0 1 {name=l38 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1820 200 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {lvt pair, 120 um2 for offset} 1740 245 0 0 0.2 0.2 {}
+T {lvt pair, 240 um2 for offset} 1740 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M2
-L=6
-W=20
+L=8
+W=30
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,10 +141,10 @@ C {lab_pin.sym} 2120 170 0 1 {name=l42 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 2080 200 0 0 {name=l43 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2120 230 0 1 {name=l44 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2120 200 0 1 {name=l45 sig_type=std_logic lab=VSS}
-T {lvt pair, 120 um2 for offset} 2040 245 0 0 0.2 0.2 {}
+T {lvt pair, 240 um2 for offset} 2040 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 200 0 0 {name=MP3
-L=12
-W=2
+L=20
+W=1.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -160,10 +160,10 @@ C {lab_pin.sym} 2420 230 0 1 {name=l48 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 2380 200 0 0 {name=l49 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 2420 170 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2420 200 0 1 {name=l51 sig_type=std_logic lab=VDD}
-T {lvt load keeps pair vds at 1.01 v} 2340 245 0 0 0.2 0.2 {}
+T {lvt, long l, low gm for offset} 2340 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 200 0 0 {name=MP4
-L=12
-W=2
+L=20
+W=1.5
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,10 +179,10 @@ C {lab_pin.sym} 2720 230 0 1 {name=l54 sig_type=std_logic lab=first}
 C {lab_pin.sym} 2680 200 0 0 {name=l55 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 2720 170 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 200 0 1 {name=l57 sig_type=std_logic lab=VDD}
-T {lvt load keeps pair vds at 1.01 v} 2640 245 0 0 0.2 0.2 {}
+T {lvt, long l, low gm for offset} 2640 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 200 0 0 {name=MP5
-L=12
-W=48
+L=20
+W=36
 nf=24
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -202,7 +202,7 @@ T {same density as the mirror} 2940 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 440 0 0 {name=CC model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 410 0 1 {name=l66 sig_type=std_logic lab=first}
 C {lab_pin.sym} 300 470 0 1 {name=l67 sig_type=std_logic lab=OUT}
-T {miller cap, gbw near 20 khz} 240 485 0 0 0.2 0.2 {}
+T {miller cap, bandwidth 15 to 30 khz} 240 485 0 0 0.2 0.2 {}
 C {capa.sym} 600 440 0 0 {name=Cw1
 m=1
 value=2f

@@ -103,7 +103,7 @@ C {lab_pin.sym} 1520 170 0 1 {name=l30 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 200 0 0 {name=l31 sig_type=std_logic lab=nref}
 C {lab_pin.sym} 1520 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 200 0 1 {name=l33 sig_type=std_logic lab=VSS}
-T {sink 0.6 uA, covers 0.4 uA string} 1440 245 0 0 0.2 0.2 {}
+T {sink 0.55 ua, covers 0.4 ua string} 1440 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M1
 L=6
 W=20

@@ -68,7 +68,7 @@ C {lab_pin.sym} 1060 0 0 1 {name=l16 lab=VSS}
 T {nmos diode, 100 na} 1100 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MNT
 L=4
-W=48
+W=40
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1580 0 0 1 {name=l22 lab=VSS}
 T {tail, 1.2 ua for 60 nv/rthz} 1620 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2080 0 0 0 {name=MN7
 L=4
-W=40
+W=34
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

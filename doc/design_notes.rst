@@ -1,0 +1,55 @@
+Design notes
+============
+
+Failures met while designing the channel, each with its cause and fix. Figures are from ``signoff sim`` runs of the named bench on the schematic.
+
+DAC and bias
+------------
+
+Bias current pushed the wrong way
+   The first DAC bench read 8.7 uA of supply current because its bench source pushed current into IB instead of drawing it out. The bench source now runs from IB to ground, as impel_bias does.
+
+Mirror ratios set by width
+   Ratios set by device width (W 1 um against W 4 um) gave 36 nA where 25 nA was meant, from narrow-width effects. Every ratio is now set by equal fingers.
+
+String 2 stuck at 0.749 V under signoff
+   signoff runs ngspice with ngbehavior=hsa, which treats nf differently from a plain ngspice run, and the reference buffer's sink fell to 0.35 uA, below the string's 0.4 uA. The sink was resized under hsa to 22 fingers. Scratch decks must set hsa too.
+
+No model at L = 40 um
+   The nfet models stop at L = 20 um, and ngspice reported that it could not find a valid model name. The bias branches are now a W 8/L 1 device stacked on a W 2/L 20 device with the gates tied, which also holds the current flat from 0.4 V to VDD.
+
+Output buffer offset
+   The first output buffer showed 1.33 mV sigma of offset, from a small pair and a high-gm lvt mirror. A 240 um2 pair and a W 1.5/L 20 mirror brought it to 0.95 mV (16 seeds at tt).
+
+Output buffer bandwidth with the sensor
+   At fast the sensor's 20 pF pole peaked the output buffer beyond 30 kHz. The Miller capacitor is now 60 um by 60 um, and the closed-loop bandwidth stays within 17 to 28 kHz over corners and loads (outbuf_ac).
+
+Conveyor
+--------
+
+I0 cascode mismatch
+   One wide cascode over the I0 source against a narrow one over the I0/8 source left 30 mV between the units' drains, worth 0.5 nA of residual. Eight identical cascodes, one over each unit, fixed it.
+
+Output unit drain voltage
+   The mirror's output unit had its drain at VCOM while the input units sat at 0.35 V, so the 8:1 ratio carried a systematic residual. An lvt cascode (W 8 um, L 0.5 um) gated from the mirror gate line now holds the output drain near the input drain, and the nominal residual at tt fell to 0.07 nA (conveyor_dc).
+
+Follower loop margin
+   The mirror and follower loop first showed 21 to 25 deg of margin (conveyor_ac). The cause was the transit delay of the mirror's long stacks of four 18 um devices, not the follower, and more follower current did not help. Units of three stacked devices and 0.61 pF at the mirror input drain gave 49 to 58 deg over corners. The regulation loop was then made faster (2.5 pF with 0.89 Mohm) to win back the lag.
+
+Integrator
+----------
+
+Op-amp margin near zero
+   The second-stage PMOS ran in moderate inversion, and its gm put the second pole below the unity-gain frequency. It is now W 40 um, L 1 um in weak inversion, which gave 51 to 57 deg over corners (integrator_ac) at the cost of a small systematic offset.
+
+Supply current over budget
+   The copy that feeds the NMOS bias diode runs at a higher drain voltage than the diode, and DIBL raised the block's current to 2.8 uA. The tail and sink ratios were trimmed to 2.39 uA at tt.
+
+Benches
+-------
+
+Loops closed inside the cells
+   The feedback loops of the buffers, the conveyor and the integrator close inside their cells, where a deck cannot break them. The loop-gain benches call a script that rewrites the cell netlist of the run, adds a series and a shunt probe at the break, and runs Tian's two-injection method on the rewritten deck. The script names schematic devices, so it must follow the layout when a cell is extracted.
+
+Noise bench read 455 pA
+   The first DC path across the integrator capacitor was 10 Gohm, and the conveyor's residual across it saturated the integrator. A 100 Mohm path marked noiseless fixed it; its pole cancels when the output noise is referred to the input current.
