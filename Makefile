@@ -6,7 +6,7 @@ VENV ?= build/venv
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/impel_sequencer.sv
-COSIM := build/rtl/impel_cosim.vvp
+COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_pair.vvp
 
 .PHONY: all netlists rtl test pytest signoff measure clean
 
@@ -24,9 +24,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 rtl: $(COSIM)
 
-$(COSIM): rtl/impel_cosim.sv $(RTL)
+build/rtl/impel_cosim.vvp: rtl/impel_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/impel_cosim.sv $(RTL)
+	iverilog -g2012 -Wall -o $@ $^
+
+build/rtl/impel_cosim_pair.vvp: rtl/impel_cosim_pair.sv rtl/impel_cosim.sv $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
 
 pytest:
 	$(VENV)/bin/python -m pytest -q tests

@@ -91,16 +91,24 @@ rband0 band_src band0 1k
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
-* one sequencer a channel, each writing its own code stream
-.model sequencer_s d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+codes:codes_sensor.txt"]
-.model sequencer_r d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+codes:codes_reference.txt"]
+* One co-simulation runs both sequencers, because ngspice mishandles two d_cosim instances.
+* Every output leaves 500 ns after its Verilog event, no less than the largest time step,
+* so d_cosim never cuts a step back behind the Verilog time; the code streams are logged
+* with the same shift.
+.model sequencers d_cosim delay=500n simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/impel_cosim_pair.vvp" "+output_delay_ps:500000"
++ "+codes_sensor:codes_sensor.txt" "+codes_reference:codes_reference.txt"]
 
-ain_s [rst_n start band1 band0 cmp_s] [ds_rst_n ds_start ds_band1 ds_band0 ds_cmp] to_digital
-aseq_s [ds_rst_n ds_start ds_band1 ds_band0 ds_cmp]
+ain [rst_n start band1 band0 cmp_s cmp_r] [x_rst_n x_start x_band1 x_band0 x_cmp_s x_cmp_r] to_digital
+aseq [x_rst_n x_start x_band1 x_band0 x_cmp_s x_cmp_r]
 + [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 ds_sel8 ds_sel7 ds_sel6
 +  ds_sel5 ds_sel4 ds_sel3 ds_sel2 ds_sel1 ds_sel0 ds_int_rst ds_band_en2 ds_band_en1 ds_band_en0
-+  ds_track ds_b7 ds_b6 ds_b5 ds_b4 ds_b3 ds_b2 ds_b1 ds_b0 ds_d1 ds_d0 ds_cmp_clk ds_dvalid ds_done]
-+ sequencer_s
++  ds_track ds_b7 ds_b6 ds_b5 ds_b4 ds_b3 ds_b2 ds_b1 ds_b0 ds_d1 ds_d0 ds_cmp_clk ds_dvalid ds_done
++  dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
++  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
++  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk dr_dvalid dr_done]
++ sequencers
+
 aout_s [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 ds_sel8 ds_sel7 ds_sel6
 +  ds_sel5 ds_sel4 ds_sel3 ds_sel2 ds_sel1 ds_sel0 ds_int_rst ds_band_en2 ds_band_en1 ds_band_en0
 +  ds_track ds_b7 ds_b6 ds_b5 ds_b4 ds_b3 ds_b2 ds_b1 ds_b0 ds_d1 ds_d0 ds_cmp_clk ds_done]
@@ -109,12 +117,6 @@ aout_s [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 d
 +  s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk s_done] to_analog
 rdone_s s_done 0 1meg
 
-ain_r [rst_n start band1 band0 cmp_r] [dr_rst_n dr_start dr_band1 dr_band0 dr_cmp] to_digital
-aseq_r [dr_rst_n dr_start dr_band1 dr_band0 dr_cmp]
-+ [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
-+  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
-+  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk dr_dvalid dr_done]
-+ sequencer_r
 aout_r [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
 +  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
 +  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk]
@@ -126,7 +128,7 @@ aout_r [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 d
 save drv_s sns_s drv_r sns_r s_done
 + v.xsensor.vdd#branch v.xsensor.vcom#branch v.xsensor.vrefp#branch v.xsensor.vrefn#branch
 + v.xsensor.vbias#branch
-tran 1u 3.52m 0 2u
+tran 1u 3.52m 0 0.5u
 
 * mean current of the sensor channel from START to DONE, every bench source counted
 meas tran t_done when v(s_done)=0.9 rise=1

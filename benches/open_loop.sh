@@ -1,12 +1,26 @@
 #!/bin/sh
 # Writes LOOP.cir in the run folder: the deck with one feedback loop
-# opened by a series source Vinj and a shunt source Iinj, for Tian's method
-# (a loop of the conveyor or of the integrator op-amp).
+# opened by a series source Vinj and a shunt source Iinj, for Tian's method.
 # The break is made in the netlist that signoff supplied (cells.spice).
 set -e
 loop=$1
 
 case $loop in
+refbuf|outbuf)
+    # unity-gain buffer: gate of the inverting input device M2 split from OUT
+    awk -v cell="dac_$loop" '
+        tolower($1) == ".subckt" && $2 == cell { inside = 1 }
+        inside && $1 == "XM2" && $3 == "OUT" {
+            $3 = "FB"
+            print
+            print "Vinj FB OUT dc 0 ac 0"
+            print "Iinj 0 FB dc 0 ac 0"
+            next
+        }
+        tolower($1) == ".ends" { inside = 0 }
+        { print }
+    ' cells.spice > cells_$loop.spice
+    ;;
 regulation)
     # common-gate gate split from the boost amplifier output
     sed -e '/^XMPG /s/^XMPG X G /XMPG X GB /' \

@@ -31,7 +31,7 @@ csens sa vcm 20p
 rpar sa vcm 4meg
 
 .control
-shell sh $ROOT/benches/buffer_loop.sh dac_outbuf outbuf
+shell sh $ROOT/benches/open_loop.sh outbuf
 source outbuf.cir
 op
 let supply = v(vdd)

@@ -28,7 +28,7 @@ csens sa vcm 20p
 rpar sa vcm 4meg
 
 .control
-shell sh $ROOT/benches/buffer_loop.sh dac_refbuf refbuf
+shell sh $ROOT/benches/open_loop.sh refbuf
 source refbuf.cir
 op
 let top = v(xcore.top)

@@ -2,7 +2,7 @@ sar adc dither thresholds with the co-simulated sequencer
 
 .include $ROOT/spice/sar_adc.spice
 
-.param vcm={vdd/2} lsb={1.2/256} clk=100n delta={lsb/16} vstart={vcm + 10.3*lsb}
+.param vcm={vdd/2} lsb={1.2/256} clk=50n delta={lsb/16} vstart={vcm + 9.8*lsb}
 .param measurement={4352*clk} t0={2u + 1.5*clk}
 
 * supplies and references
@@ -23,6 +23,28 @@ bvin vin_src 0 v = {vstart} + {delta} * (5 * floor(floor((time - {t0} + 56*{clk}
 +   - 34 * floor(floor((time - {t0} + 56*{clk}) / (128*{clk})) / 34) - 5) / 8))))
 rvin vin_src vin 1k
 
+* time points on the sequencer's clock edges; the co-simulation cannot step back, and an output
+* change inside an analog step makes ngspice retreat behind the logic's time
+vmark_step mark_step 0 pulse 0 1 {t0} {8*clk} {8*clk} 0 {16*clk}
+vmark1 mark1 0 pulse 0 1 {t0 + 9*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark2 mark2 0 pulse 0 1 {t0 + 10*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark3 mark3 0 pulse 0 1 {t0 + 11*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark4 mark4 0 pulse 0 1 {t0 + 12*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark5 mark5 0 pulse 0 1 {t0 + 13*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark6 mark6 0 pulse 0 1 {t0 + 14*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark7 mark7 0 pulse 0 1 {t0 + 15*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark8 mark8 0 pulse 0 1 {t0 + 16*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark9 mark9 0 pulse 0 1 {t0 + 17*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark10 mark10 0 pulse 0 1 {t0 + 18*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark11 mark11 0 pulse 0 1 {t0 + 19*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark12 mark12 0 pulse 0 1 {t0 + 20*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark13 mark13 0 pulse 0 1 {t0 + 21*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark14 mark14 0 pulse 0 1 {t0 + 22*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark15 mark15 0 pulse 0 1 {t0 + 23*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark16 mark16 0 pulse 0 1 {t0 + 24*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark17 mark17 0 pulse 0 1 {t0 + 25*clk} {clk/2} {clk/2} 0 {128*clk}
+vmark18 mark18 0 pulse 0 1 {t0 + 26*clk} {clk/2} {clk/2} 0 {128*clk}
+
 * sequencer
 vrst rst_n 0 pwl 0 0 1u 0 1.005u {vdd}
 vstart start 0 pulse 0 {vdd} 2u 5n 5n 1u {measurement}
@@ -32,7 +54,7 @@ vband0 band0 0 {vdd}
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 .model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+half_period_ps:50000"]
++ sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+half_period_ps:25000"]
 
 aseq_in [rst_n start band1 band0 cmp] [d_rst_n d_start d_band1 d_band0 d_cmp] to_digital
 aseq [d_rst_n d_start d_band1 d_band0 d_cmp]
@@ -63,50 +85,47 @@ bcode code 0 v = 255 - 128*(v(b7_o) > {vdd/2}) - 64*(v(b6_o) > {vdd/2}) - 32*(v(
 
 .control
 save v(track) v(code) v(vin_src) v(cmp) v(cmp_clk) v(xadc.top) v(vcom)
-let measurements = 10
+let measurements = 9
 let conversions = 20 * measurements
-let period = 100n
-tran 10n 4.374m 0 100n
+let period = 50n
+tran 10n 1.98m
 
 let vins = vector(conversions) * 0
 let codes = vector(conversions) * 0
 let dithers = vector(conversions) * 0
 let n = 0
-while n < conversions
+while n lt conversions
   let edge = n + 1
   meas tran tsample when v(track)=0.9 fall=$&edge
   let tend = tsample + 17.5 * period
   meas tran vsample find v(vin_src) at=$&tsample
   meas tran csample find v(code) at=$&tend
   let vins[$&n] = vsample
-  let codes[$&n] = round(csample)
+  let codes[$&n] = floor(csample + 0.5)
   let dithers[$&n] = floor((n - 20 * floor(n / 20)) / 5)
   let n = n + 1
 end
 
-* reference code: the lowest d = 0 code, or the next one when its d = 3 edge falls off the staircase
+* reference code: the lowest d = 0 code, or the next one when its d = 3 edge lies below the staircase
 let lowest = 255
-let lowvin = 10
 let n = 0
-while n < conversions
+while n lt conversions
   if dithers[$&n] = 0
-    if codes[$&n] < lowest
+    if codes[$&n] lt lowest
       let lowest = codes[$&n]
-    end
-    if vins[$&n] < lowvin
-      let lowvin = vins[$&n]
     end
   end
   let n = n + 1
 end
 
-* transition of code c to c + 1 at dither d: midpoint of the highest input below and lowest above
+* edge of code c to c + 1 at dither d: midpoint of the highest input below it and the lowest above
 let edges = vector(5) * 0
+let found = vector(5) * 0
 let reference = lowest
 let pass = 0
-while pass < 2
+while pass lt 2
   let k = 0
-  while k < 5
+  while k lt 5
     let d = k
     let c = reference
     if k = 4
@@ -116,14 +135,14 @@ while pass < 2
     let below = -10
     let above = 10
     let n = 0
-    while n < conversions
+    while n lt conversions
       if dithers[$&n] = d
-        if codes[$&n] <= c
-          if vins[$&n] > below
+        if codes[$&n] le c
+          if vins[$&n] gt below
             let below = vins[$&n]
           end
         else
-          if vins[$&n] < above
+          if vins[$&n] lt above
             let above = vins[$&n]
           end
         end
@@ -131,9 +150,10 @@ while pass < 2
       let n = n + 1
     end
     let edges[$&k] = (below + above) / 2
+    let found[$&k] = (below gt -10) * (above lt 10)
     let k = k + 1
   end
-  if edges[3] - lowvin < 0.1 * (edges[4] - edges[0])
+  if found[3] = 0
     let reference = lowest + 1
   end
   let pass = pass + 1
@@ -142,17 +162,17 @@ end
 let width = edges[4] - edges[0]
 let worst = 0
 let k = 1
-while k < 4
+while k lt 4
   let shift = (edges[k - 1] - edges[k]) / width
   echo "shift_$&k = $&shift"
-  if abs(shift - 0.25) > worst
+  if abs(shift - 0.25) gt worst
     let worst = abs(shift - 0.25)
   end
   let k = k + 1
 end
 let lsb_mv = width * 1000
 let step_error_lsb = worst
-print edges reference lowest
+print edges found reference
 echo "lsb_mv = $&lsb_mv"
 echo "step_error_lsb = $&step_error_lsb"
 .endc

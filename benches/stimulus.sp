@@ -65,7 +65,9 @@ rcmp cmp_src cmp 1k
 
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-.model sequencer d_cosim delay=500n simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+codes:codes.txt"]
+* outputs leave 500 ns after their Verilog event, the largest time step, so d_cosim never
+* cuts a step back behind the Verilog time
+.model sequencer d_cosim delay=500n simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+output_delay_ps:500000"]
 
 ain [rst_n start band1 band0 cmp] [x_rst_n x_start x_band1 x_band0 x_cmp] to_digital
 aseq [x_rst_n x_start x_band1 x_band0 x_cmp]

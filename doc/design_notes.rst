@@ -48,6 +48,12 @@ Supply current over budget
 Benches
 -------
 
+Co-simulation stepping back in time
+   The first stimulus run printed 134 'time reversal' errors from the Icarus shim and was void. d_cosim advances Icarus to the end of each pending analog step. When a sequencer output changed inside that step, d_cosim cut the step back to just after the event, and the solver then retreated behind the Verilog time, which Icarus cannot undo. Every output now leaves d_cosim 500 ns after its Verilog event, which equals the largest time step of the co-simulated benches, so no step is ever cut, and the runs are free of the error (stimulus at tt). The code stream logs each sample 500 ns late to match. The SAR reads the comparator a whole clock (814 ns) after raising its clock, so the added latency leaves about 300 ns of margin.
+
+Two co-simulations in one deck
+   ngspice registers each d_cosim instance in a table of irreversible models, and two instances under the default rank overwrite each other's slot. The channel bench runs both sequencers inside one co-simulation (impel_cosim_pair) instead.
+
 Loops closed inside the cells
    The feedback loops of the buffers, the conveyor and the integrator close inside their cells, where a deck cannot break them. The loop-gain benches call a script that rewrites the cell netlist of the run, adds a series and a shunt probe at the break, and runs Tian's two-injection method on the rewritten deck. The script names schematic devices, so it must follow the layout when a cell is extracted.
 

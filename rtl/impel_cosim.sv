@@ -18,17 +18,21 @@
 //   aseq_out [d_sel16 ... d_done] [sel16_drive ... done_drive] to_analog
 //   rsel16 sel16_drive sel16 1k  (one series resistor for each output)
 //
-// plusargs: +half_period_ps:N (default 406901, f0 = 2.4 kHz), +codes:FILE (default codes.txt)
+// plusargs: +half_period_ps:N (default 406901, f0 = 2.4 kHz), +codes:FILE (default codes.txt),
+// +output_delay_ps:N, the d_cosim model's delay, added to the logged times so that they are
+// the instants at which the analog side sees the sample taken (default 0)
 
 `timescale 1ns/1ps
 
-module impel_cosim (
+module impel_cosim #(
+  parameter string CODES = "codes"
+) (
   input  wire [4:0]  inputs,
   output wire [16:0] taps,
   output wire [17:0] control
 );
   logic        clk = 1'b0;
-  longint      half_period_ps;
+  longint      half_period_ps, output_delay_ps;
   string       codes_name;
   integer      codes;
 
@@ -54,7 +58,8 @@ module impel_cosim (
 
   initial begin
     if (!$value$plusargs("half_period_ps:%d", half_period_ps)) half_period_ps = 406901;
-    if (!$value$plusargs("codes:%s", codes_name)) codes_name = "codes.txt";
+    if (!$value$plusargs("output_delay_ps:%d", output_delay_ps)) output_delay_ps = 0;
+    if (!$value$plusargs({CODES, ":%s"}, codes_name)) codes_name = {CODES, ".txt"};
     codes = $fopen(codes_name, "w");
     forever #(half_period_ps / 1000.0) clk = ~clk;
   end
@@ -63,8 +68,8 @@ module impel_cosim (
   longint sample_ps, done_ps;
   logic   done_logged = 1'b0;
 
-  always @(negedge TRACK) sample_ps = longint'($realtime * 1000.0);
-  always @(posedge DONE)  done_ps   = longint'($realtime * 1000.0);
+  always @(negedge TRACK) sample_ps = longint'($realtime * 1000.0) + output_delay_ps;
+  always @(posedge DONE)  done_ps   = longint'($realtime * 1000.0) + output_delay_ps;
 
   // written one clock late, so the last code comes before the done line
   always @(posedge clk) begin

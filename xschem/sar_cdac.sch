@@ -9,10 +9,12 @@ C {iopin.sym} -600 -760 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -720 0 0 {name=p3 lab=VIN}
 C {iopin.sym} -600 -680 0 0 {name=p4 lab=VREFP}
 C {iopin.sym} -600 -640 0 0 {name=p5 lab=VREFN}
+C {iopin.sym} -600 -620 0 0 {name=p5c lab=VCOM}
 C {ipin.sym} -600 -600 0 0 {name=p6 lab=TRACK}
 C {ipin.sym} -600 -560 0 0 {name=p7 lab=B[7:0]}
 C {ipin.sym} -600 -520 0 0 {name=p8 lab=D[1:0]}
 C {opin.sym} -600 -480 0 0 {name=p9 lab=TOP}
+C {opin.sym} -600 -460 0 0 {name=p9r lab=REF}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MI1 W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 0 {name=p10 sig_type=std_logic lab=trackb}
 C {lab_pin.sym} 20 -570 0 0 {name=p11 sig_type=std_logic lab=VSS}
@@ -339,3 +341,19 @@ C {capa.sym} 1300 300 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="ceramic 
 C {lab_pin.sym} 1300 270 0 0 {name=p220 sig_type=std_logic lab=bp6}
 C {lab_pin.sym} 1300 330 0 0 {name=p221 sig_type=std_logic lab=VSS}
 T {wire load estimate} 1330 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=MRN W=2 L=0.15 model=nfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 620 -330 0 0 {name=MRNd lab=REF}
+C {lab_pin.sym} 620 -270 0 0 {name=MRNs lab=VCOM}
+C {lab_pin.sym} 580 -300 0 0 {name=MRNg lab=tracki}
+C {lab_pin.sym} 620 -300 0 0 {name=MRNb lab=VSS}
+T {copy of the sampling switch, so both comparator inputs see the same kick} 640 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=MRP W=4 L=0.35 model=pfet_01v8_lvt nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 620 -450 0 0 {name=MRPd lab=VCOM}
+C {lab_pin.sym} 620 -390 0 0 {name=MRPs lab=REF}
+C {lab_pin.sym} 580 -420 0 0 {name=MRPg lab=trackb}
+C {lab_pin.sym} 620 -420 0 0 {name=MRPb lab=VDD}
+T {copy of the sampling switch, so both comparator inputs see the same kick} 640 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=XCR[3:0] model=cap_mim_m3_1 W=18.5 L=18.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -330 0 0 {name=pcr1 lab=REF}
+C {lab_pin.sym} 900 -270 0 0 {name=pcr2 lab=VSS}
+T {reference plate, 2.8 pf like the array, holds vcom through the conversion} 940 -320 0 0 0.2 0.2 {}

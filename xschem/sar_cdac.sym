@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 160 100 160 {}
-L 4 -100 -20 -100 160 {}
-L 4 100 -20 100 160 {}
+L 4 -100 180 100 180 {}
+L 4 -100 -20 -100 180 {}
+L 4 100 -20 100 180 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 165 0 0 0.2 0.2 {}
+T {@name} -60 185 0 0 0.2 0.2 {}
 L 7 -100 0 -120 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout pinnumber=1}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -29,14 +29,20 @@ L 7 -100 80 -120 80 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=VREFN dir=inout pinnumber=5}
 T {VREFN} -95 74 0 0 0.2 0.2 {}
 L 7 -100 100 -120 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=TRACK dir=in pinnumber=6}
-T {TRACK} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VCOM dir=inout pinnumber=6}
+T {VCOM} -95 94 0 0 0.2 0.2 {}
 L 7 -100 120 -120 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=B[7:0] dir=in pinnumber=7}
-T {B[7:0]} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=TRACK dir=in pinnumber=7}
+T {TRACK} -95 114 0 0 0.2 0.2 {}
 L 7 -100 140 -120 140 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=D[1:0] dir=in pinnumber=8}
-T {D[1:0]} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=B[7:0] dir=in pinnumber=8}
+T {B[7:0]} -95 134 0 0 0.2 0.2 {}
+L 7 -100 160 -120 160 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=D[1:0] dir=in pinnumber=9}
+T {D[1:0]} -95 154 0 0 0.2 0.2 {}
 L 7 100 0 120 0 {}
-B 5 117.5 -2.5 122.5 2.5 {name=TOP dir=out pinnumber=9}
+B 5 117.5 -2.5 122.5 2.5 {name=TOP dir=out pinnumber=10}
 T {TOP} 95 -6 0 1 0.2 0.2 {}
+L 7 100 20 120 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=REF dir=out pinnumber=11}
+T {REF} 95 14 0 1 0.2 0.2 {}
