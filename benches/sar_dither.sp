@@ -1,60 +1,34 @@
-sar adc dither thresholds with the co-simulated sequencer
+SAR ADC dither steps, co-simulated with the sequencer
 
 .include $ROOT/spice/sar_adc.spice
 
-.param vcm={vdd/2} lsb={1.2/256} clk=50n delta={lsb/16} vstart={vcm + 9.8*lsb}
-.param measurement={4352*clk} t0={2u + 1.5*clk}
+* a quarter of the channel's clock period keeps the run short; the comparator still has
+* 200 ns between its clock and the read
+.param vcm={vdd/2} clk=406.9n
 
-* supplies and references
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrefp refp_src 0 {vcm + 0.6}
-rrefp refp_src vrefp 10
+rrefp refp_src vrefp 100
 vrefn refn_src 0 {vcm - 0.6}
-rrefn refn_src vrefn 10
+rrefn refn_src vrefn 100
 vcom com_src 0 {vcm}
-rcom com_src vcom 1k
-
-* input staircase: one level a sample slot, the same levels in each window
-bvin vin_src 0 v = {vstart} + {delta} * (5 * floor(floor((time - {t0} + 56*{clk}) / (128*{clk})) / 34)
-+ + min(4, max(0, floor((time - {t0} + 56*{clk}) / (128*{clk}))
-+   - 34 * floor(floor((time - {t0} + 56*{clk}) / (128*{clk})) / 34) - 5
-+   - 8 * floor((floor((time - {t0} + 56*{clk}) / (128*{clk}))
-+   - 34 * floor(floor((time - {t0} + 56*{clk}) / (128*{clk})) / 34) - 5) / 8))))
+rcom com_src vcom 100
+vin vin_src 0 {vcm + 0.012}
 rvin vin_src vin 1k
 
-* time points on the sequencer's clock edges; the co-simulation cannot step back, and an output
-* change inside an analog step makes ngspice retreat behind the logic's time
-vmark_step mark_step 0 pulse 0 1 {t0} {8*clk} {8*clk} 0 {16*clk}
-vmark1 mark1 0 pulse 0 1 {t0 + 9*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark2 mark2 0 pulse 0 1 {t0 + 10*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark3 mark3 0 pulse 0 1 {t0 + 11*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark4 mark4 0 pulse 0 1 {t0 + 12*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark5 mark5 0 pulse 0 1 {t0 + 13*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark6 mark6 0 pulse 0 1 {t0 + 14*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark7 mark7 0 pulse 0 1 {t0 + 15*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark8 mark8 0 pulse 0 1 {t0 + 16*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark9 mark9 0 pulse 0 1 {t0 + 17*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark10 mark10 0 pulse 0 1 {t0 + 18*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark11 mark11 0 pulse 0 1 {t0 + 19*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark12 mark12 0 pulse 0 1 {t0 + 20*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark13 mark13 0 pulse 0 1 {t0 + 21*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark14 mark14 0 pulse 0 1 {t0 + 22*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark15 mark15 0 pulse 0 1 {t0 + 23*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark16 mark16 0 pulse 0 1 {t0 + 24*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark17 mark17 0 pulse 0 1 {t0 + 25*clk} {clk/2} {clk/2} 0 {128*clk}
-vmark18 mark18 0 pulse 0 1 {t0 + 26*clk} {clk/2} {clk/2} 0 {128*clk}
-
-* sequencer
-vrst rst_n 0 pwl 0 0 1u 0 1.005u {vdd}
-vstart start 0 pulse 0 {vdd} 2u 5n 5n 1u {measurement}
+vrst rst_n 0 pwl 0 0 1u 0 1.02u {vdd}
+vstart start 0 pwl 0 0 2u 0 2.02u {vdd} 3u {vdd} 3.02u 0
 vband1 band1 0 {vdd}
 vband0 band0 0 {vdd}
 
 .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
-.model sequencer d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+half_period_ps:25000"]
+
+* outputs leave 200 ns after their Verilog event, the largest time step, so d_cosim never
+* cuts a step back behind the Verilog time
+.model sequencer d_cosim delay=200n simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+half_period_ps:203450" "+output_delay_ps:200000"]
 
 aseq_in [rst_n start band1 band0 cmp] [d_rst_n d_start d_band1 d_band0 d_cmp] to_digital
 aseq [d_rst_n d_start d_band1 d_band0 d_cmp]
@@ -78,101 +52,48 @@ rcmp_clk cmp_clk_o cmp_clk 1k
 
 xadc vdd vss vin vrefp vrefn vcom track b7 b6 b5 b4 b3 b2 b1 b0 d1 d0 cmp_clk cmp sar_adc
 
-* output code as a node, read at the end of each conversion
-bcode code 0 v = 255 - 128*(v(b7_o) > {vdd/2}) - 64*(v(b6_o) > {vdd/2}) - 32*(v(b5_o) > {vdd/2})
-+ - 16*(v(b4_o) > {vdd/2}) - 8*(v(b3_o) > {vdd/2}) - 4*(v(b2_o) > {vdd/2}) - 2*(v(b1_o) > {vdd/2})
-+ - (v(b0_o) > {vdd/2})
-
 .control
-save v(track) v(code) v(vin_src) v(cmp) v(cmp_clk) v(xadc.top) v(vcom)
-let measurements = 9
-let conversions = 20 * measurements
-let period = 50n
-tran 10n 1.98m
+save v(track) v(cmp_clk) v(xadc.top)
+tran 10n 1.76m 0 200n
 
-let vins = vector(conversions) * 0
-let codes = vector(conversions) * 0
-let dithers = vector(conversions) * 0
+* Each conversion: the top-plate step when D is applied, and the step of the first decision,
+* which moves the top plate by 64 LSB either way (MSB resolved, next bit tried). Both are
+* read just before a comparator clock, away from its kickback. A step of the top plate moves
+* every code transition by the same amount.
+let shifts = vector(4) * 0
+let lsb_steps = vector(4) * 0
 let n = 0
-while n lt conversions
+while n lt 20
   let edge = n + 1
-  meas tran tsample when v(track)=0.9 fall=$&edge
-  let tend = tsample + 17.5 * period
-  meas tran vsample find v(vin_src) at=$&tsample
-  meas tran csample find v(code) at=$&tend
-  let vins[$&n] = vsample
-  let codes[$&n] = floor(csample + 0.5)
-  let dithers[$&n] = floor((n - 20 * floor(n / 20)) / 5)
+  let first = 8 * n + 1
+  let second = 8 * n + 2
+  meas tran t_track when v(track)=0.9 fall=$&edge
+  meas tran t_first when v(cmp_clk)=0.9 rise=$&first
+  meas tran t_second when v(cmp_clk)=0.9 rise=$&second
+  let t_open = t_track + 0.5 * 406.9e-9
+  let t_dither = t_first - 20e-9
+  let t_decided = t_second - 20e-9
+  meas tran top_open find v(xadc.top) at=$&t_open
+  meas tran top_dither find v(xadc.top) at=$&t_dither
+  meas tran top_decided find v(xadc.top) at=$&t_decided
+  let window = floor(n / 5)
+  let shifts[$&window] = shifts[$&window] + (top_dither - top_open) / 5
+  let lsb_steps[$&window] = lsb_steps[$&window] + abs(top_decided - top_dither) / 64 / 5
   let n = n + 1
 end
 
-* reference code: the lowest d = 0 code, or the next one when its d = 3 edge lies below the staircase
-let lowest = 255
-let n = 0
-while n lt conversions
-  if dithers[$&n] = 0
-    if codes[$&n] lt lowest
-      let lowest = codes[$&n]
-    end
-  end
-  let n = n + 1
-end
-
-* edge of code c to c + 1 at dither d: midpoint of the highest input below it and the lowest above
-let edges = vector(5) * 0
-let found = vector(5) * 0
-let reference = lowest
-let pass = 0
-while pass lt 2
-  let k = 0
-  while k lt 5
-    let d = k
-    let c = reference
-    if k = 4
-      let d = 0
-      let c = reference + 1
-    end
-    let below = -10
-    let above = 10
-    let n = 0
-    while n lt conversions
-      if dithers[$&n] = d
-        if codes[$&n] le c
-          if vins[$&n] gt below
-            let below = vins[$&n]
-          end
-        else
-          if vins[$&n] lt above
-            let above = vins[$&n]
-          end
-        end
-      end
-      let n = n + 1
-    end
-    let edges[$&k] = (below + above) / 2
-    let found[$&k] = (below gt -10) * (above lt 10)
-    let k = k + 1
-  end
-  if found[3] = 0
-    let reference = lowest + 1
-  end
-  let pass = pass + 1
-end
-
-let width = edges[4] - edges[0]
 let worst = 0
-let k = 1
-while k lt 4
-  let shift = (edges[k - 1] - edges[k]) / width
-  echo "shift_$&k = $&shift"
-  if abs(shift - 0.25) gt worst
-    let worst = abs(shift - 0.25)
+let w = 0
+while w lt 4
+  let shift_lsb = shifts[$&w] / lsb_steps[$&w]
+  echo "shift_$&w = $&shift_lsb"
+  if abs(shift_lsb - w / 4) gt worst
+    let worst = abs(shift_lsb - w / 4)
   end
-  let k = k + 1
+  let w = w + 1
 end
-let lsb_mv = width * 1000
+let lsb_mv = 1000 * mean(lsb_steps)
 let step_error_lsb = worst
-print edges found reference
 echo "lsb_mv = $&lsb_mv"
 echo "step_error_lsb = $&step_error_lsb"
 .endc

@@ -52,10 +52,12 @@ rbe2 d_band_en2 be2 1k
 rbe1 d_band_en1 be1 1k
 rbe0 d_band_en0 be0 1k
 
-* bench control: reset, start, band 3; no ADC here, so the comparator input stays low
-vrst rst_src 0 pwl(0 0 5u 0 5.02u {vdd})
+* bench control: reset, start, band 3; no ADC here, so the comparator input stays low.
+* The co-simulation starts with every output low, no tap selected, so the reset lasts long
+* enough for the output buffer to settle on the middle tap before its DC is read.
+vrst rst_src 0 pwl(0 0 100u 0 100.02u {vdd})
 rrst_n rst_src rst_n 1k
-vstart start_src 0 pwl(0 0 10u 0 10.02u {vdd} 12u {vdd} 12.02u 0)
+vstart start_src 0 pwl(0 0 110u 0 110.02u {vdd} 112u {vdd} 112.02u 0)
 rstart start_src start 1k
 vband band_src 0 {vdd}
 rband1 band_src band1 1k
@@ -82,7 +84,7 @@ aout [x_sel16 x_sel15 x_sel14 x_sel13 x_sel12 x_sel11 x_sel10 x_sel9 x_sel8 x_se
 
 .control
 save drv sns
-tran 1u 3.6m 0 0.5u
+tran 1u 3.7m 0 0.5u
 let electrode = v(drv) - v(sns)
 wrdata electrode.txt electrode
 .endc

@@ -24,6 +24,24 @@ Output buffer offset
 Output buffer bandwidth with the sensor
    At fast the sensor's 20 pF pole peaked the output buffer beyond 30 kHz. The Miller capacitor is now 60 um by 60 um, and the closed-loop bandwidth stays within 17 to 28 kHz over corners and loads (outbuf_ac).
 
+SAR ADC and sequencer
+---------------------
+
+Comparator kickback on the floating top plate
+   The first channel run returned codes tens of LSB away from the sampled integrator output. The StrongARM's 16 um2 input device couples its source swing into the floating top plate (about 45 mV at evaluation), while the other input sat on the stiff bench VCOM, so every decision was biased. The CDAC now carries a reference plate of the same 2.8 pF that samples VCOM through a copy of the sampling switch, and the comparator compares the top plate with it, so the kick is common mode. A standalone conversion at tt (VIN from 0.80 to 1.10 V, the channel's clock and co-simulation settings) then read within 0.5 LSB of the ideal code.
+
+Comparator decisions lost in the time step
+   With the first StrongARM (a W 4 um tail) the latch regenerated in tens of picoseconds, while the solver crossed the clock edge in steps of 1 to 2 ns, so the decision came out of the integration error rather than the inputs (wrong first decisions with 75 mV of input at tt). A tighter truncation tolerance did not help. The tail is now W 0.42 um, L 4 um and each latch output carries a 50 fF MIM capacitor, so a decision takes tens of nanoseconds, which the solver follows and which still fits the 300 ns that the SAR leaves before it reads the comparator. The weaker tail also lowers the kickback.
+
+Switch length below the lvt PMOS bin
+   A 0.15 um pfet_01v8_lvt has no model. The sampling switches use L 0.35 um.
+
+Wide co-simulation ports
+   Icarus under d_cosim stalled at time zero on an output port wider than 32 bits, so the wrapper splits its outputs into the tap vector and the control vector.
+
+SR latch hysteresis
+   The NAND SR latch loaded the two comparator outputs unequally, depending on its state, which gave 2.5 mV of hysteresis. Inverters now buffer the comparator outputs, and the latch is a NOR latch.
+
 Conveyor
 --------
 
