@@ -2,9 +2,9 @@ SAR ADC dither steps, co-simulated with the sequencer
 
 .include $ROOT/spice/sar_adc.spice
 
-* a quarter of the channel's clock period keeps the run short; the comparator still has
+* half the channel's clock period keeps the run short; the comparator still has about
 * 200 ns between its clock and the read
-.param vcm={vdd/2} clk=406.9n
+.param vcm={vdd/2}
 
 vdd vdd 0 {vdd}
 vss vss 0 0

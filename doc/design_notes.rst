@@ -33,6 +33,9 @@ Comparator kickback on the floating top plate
 Comparator decisions lost in the time step
    With the first StrongARM (a W 4 um tail) the latch regenerated in tens of picoseconds, while the solver crossed the clock edge in steps of 1 to 2 ns, so the decision came out of the integration error rather than the inputs (wrong first decisions with 75 mV of input at tt). A tighter truncation tolerance did not help. The tail is now W 0.42 um, L 4 um and each latch output carries a 50 fF MIM capacitor, so a decision takes tens of nanoseconds, which the solver follows and which still fits the 300 ns that the SAR leaves before it reads the comparator. The weaker tail also lowers the kickback.
 
+Dither bench resolution
+   The first dither bench searched each code transition with an input staircase of 1/16 LSB on a 20 MHz sequencer clock. Its figures were quantised to about 1/15 LSB, it needed 10 ns time steps and 5 minutes a corner, and the slower comparator no longer fits a 50 ns clock. The bench now reads the top-plate step when D is applied and the 64 LSB step of the first decision, both just before a comparator clock, and divides one by the other, at half the channel's clock period. It takes 30 s a corner.
+
 Switch length below the lvt PMOS bin
    A 0.15 um pfet_01v8_lvt has no model. The sampling switches use L 0.35 um.
 
@@ -68,6 +71,12 @@ Benches
 
 Co-simulation stepping back in time
    The first stimulus run printed 134 'time reversal' errors from the Icarus shim and was void. d_cosim advances Icarus to the end of each pending analog step. When a sequencer output changed inside that step, d_cosim cut the step back to just after the event, and the solver then retreated behind the Verilog time, which Icarus cannot undo. Every output now leaves d_cosim 500 ns after its Verilog event, which equals the largest time step of the co-simulated benches, so no step is ever cut, and the runs are free of the error (stimulus at tt). The code stream logs each sample 500 ns late to match. The SAR reads the comparator a whole clock (814 ns) after raising its clock, so the added latency leaves about 300 ns of margin.
+
+Reset DC read before the output buffer settled
+   At fast the stimulus bench read 47 mV across the electrodes in reset. The co-simulation starts with every output low, so the operating point has no DAC tap selected and the output buffer's input floats; the middle tap is selected only once the sequencer's reset values arrive, and the 15 to 30 kHz buffer then takes tens of microseconds to settle. The bench now holds reset for 100 us and reads the reset DC over its last 40 us, which gave 1.7 mV at fast.
+
+Channel bench run time
+   The channel bench runs two channels for 3.5 ms with a largest time step of 500 ns, set by the co-simulation's output delay, and takes about 9 minutes a corner on one core, against the plan's 5 minutes. It is listed as open.
 
 Two co-simulations in one deck
    ngspice registers each d_cosim instance in a table of irreversible models, and two instances under the default rank overwrite each other's slot. The channel bench runs both sequencers inside one co-simulation (impel_cosim_pair) instead.

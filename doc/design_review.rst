@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit work by working concrete cases through it by hand and with small numerical models of the ideal algorithm. A second reading of the plan added R11 and R12. Every finding below was fixed in the plan before the circuits were drawn, and each one is covered by a test or a bench run of this project.
+The plan was reviewed before circuit work. Concrete cases were worked through it with written calculations and small numerical models of the ideal algorithm, and DR1 to DR10 and the switch finding (SW) were fixed in the plan before the circuits were drawn. A second reading of the plan added R11 and R12, which were fixed in the sequencer and the benches. Each finding is covered by a test or a bench run of this project.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The plan was reviewed before circuit work by working concrete cases through it b
    * - DR9
      - CI time. A clock entering through an analog source and a bridge makes every edge a breakpoint, 11 to 13 minutes a corner for the channel.
      - loses the 30-minute CI target
-     - CLK generated inside the co-simulated sequencer, bridges with set edges
-     - CI prints its own run time; the channel bench's time is in signoff's log
+     - CLK generated inside the co-simulated sequencer, bridges with set edges; outputs leave the co-simulation 500 ns after their Verilog event so that no analog step is cut back behind the logic
+     - CI prints its own run time; the channel bench still takes about 9 minutes a corner, listed as ``channel_runtime`` in ``signoff/pending``
    * - DR10
      - Sequencer current. d_cosim draws no current, so the supply row reads only the analog part; 66 ungated flops draw about 2.4 uA.
      - loses margin, stretch row misreported
@@ -73,7 +73,7 @@ The plan was reviewed before circuit work by working concrete cases through it b
      - D is 00 while tracking, takes the window's value after the sampling switch opens and holds until the conversion ends
      - sar_dither bench on transistors: project row ``sar_dither_step``; ``test_dithered_windows_average``
    * - R12
-     - The conveyor's mirror and follower form a second loop. A 3 pF mirror gate behind a 10 uS follower can leave about 13 deg of margin while every other row passes.
+     - The conveyor's mirror and follower form a second loop. A 3 pF mirror gate behind a 10 uS follower can leave about 13 deg of margin while every other row passes. The first conveyor showed 21 to 25 deg on this loop.
      - ringing hidden by the integrator
-     - conveyor_ac breaks this loop too, at the least and the most signal current, and reports the smaller margin of both loops
+     - conveyor_ac breaks this loop too, at the least and the most signal current, and reports the smaller margin of both loops; shorter mirror stacks and 0.61 pF at the mirror input drain
      - conveyor_ac: ``phase_margin_deg`` (both loops) and project row ``conveyor_follower_stability``
