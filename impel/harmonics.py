@@ -19,13 +19,16 @@ def harmonic_phasors(times, volts, frequency_hz, origin_s, periods, orders):
             for n in orders}
 
 
-def worst_harmonic_dbc(phasors):
-    """Largest of harmonics 2 to 7 relative to the fundamental, in dBc."""
+def harmonic_levels(phasors):
+    """Harmonics 2 to 7 relative to the fundamental, in dBc."""
     fundamental = abs(phasors[1])
     if fundamental == 0:
         raise extract.StreamError("no fundamental in the voltage record")
-    levels = [20 * math.log10(max(abs(phasors[n]), 1e-30) / fundamental) for n in HARMONICS]
-    return max(levels)
+    return {n: 20 * math.log10(max(abs(phasors[n]), 1e-30) / fundamental) for n in HARMONICS}
+
+
+def worst_harmonic_dbc(phasors):
+    return max(harmonic_levels(phasors).values())
 
 
 def mean_between(times, volts, start, stop):
@@ -52,7 +55,7 @@ def main(argv=None):
         origin = extract.time_origin(stream)
         periods = extract.measured_periods(stream)
         phasors = harmonic_phasors(times, volts, frequency, origin, periods, [1, *HARMONICS])
-        worst = worst_harmonic_dbc(phasors)
+        levels = harmonic_levels(phasors)
         done = stream.done_ps * 1e-12
         dc = {
             "reset": mean_between(times, volts, *args.reset),
@@ -63,13 +66,12 @@ def main(argv=None):
         print(f"stimulus post: {error}", file=sys.stderr)
         return 1
 
-    for n in HARMONICS:
-        level = 20 * math.log10(max(abs(phasors[n]), 1e-30) / abs(phasors[1]))
+    for n, level in levels.items():
         print(f"hd{n}_dbc = {level:.4g}")
     print(f"fundamental_mv = {abs(phasors[1]) * 1e3:.6g}")
     for phase, value in dc.items():
         print(f"dc_{phase}_mv = {value * 1e3:.4g}")
-    print(f"hd_worst_dbc = {worst:.4g}")
+    print(f"hd_worst_dbc = {max(levels.values()):.4g}")
     print(f"dc_offset_mv = {max(abs(v) for v in dc.values()) * 1e3:.4g}")
     return 0
 
