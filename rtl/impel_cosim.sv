@@ -6,8 +6,10 @@
 // The outputs are split in two vectors because ivlng stalls at time zero on a port wider than
 // 32 bits.
 //
-// channel bench instance (ngspice, $ROOT is the project root):
-//   .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/impel_cosim.vvp"]
+// bench instance (ngspice, $ROOT is the project root); the model's delay must be at least the
+// largest time step, or d_cosim cuts a step back behind the Verilog time:
+//   .model sequencer d_cosim delay=500n simulation="ivlng"
+//   + sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+output_delay_ps:500000"]
 //   .model to_digital adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 //   .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 //   aseq_in [rst_n start band1 band0 cmp] [d_rst_n d_start d_band1 d_band0 d_cmp] to_digital
