@@ -128,6 +128,9 @@ aout_r [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 d
 save drv_s sns_s drv_r sns_r s_done
 + v.xsensor.vdd#branch v.xsensor.vcom#branch v.xsensor.vrefp#branch v.xsensor.vrefn#branch
 + v.xsensor.vbias#branch
++ v.xsensor.xchannel.vprobe_bias#branch v.xsensor.xchannel.vprobe_dac#branch
++ v.xsensor.xchannel.vprobe_conveyor#branch v.xsensor.xchannel.vprobe_integrator#branch
++ v.xsensor.xchannel.vprobe_adc#branch
 tran 1u 3.52m 0 0.5u
 
 * mean current of the sensor channel from START to DONE, every bench source counted
@@ -139,6 +142,17 @@ meas tran i_vrefn avg v.xsensor.vrefn#branch from=12u to=t_done
 meas tran i_bias avg v.xsensor.vbias#branch from=12u to=t_done
 let idd_ua = 1e6 * (abs(i_vdd) + abs(i_vcom) + abs(i_vrefp) + abs(i_vrefn) + abs(i_bias))
 echo "idd_ua = $&idd_ua"
+
+* each block's share of the VDD current, and the bench references
+foreach block bias dac conveyor integrator adc
+  meas tran i_$block avg v.xsensor.xchannel.vprobe_{$block}#branch from=12u to=t_done
+  let share_ua = 1e6 * i_$block
+  echo "idd_{$block}_ua = $&share_ua"
+end
+let references_ua = 1e6 * (abs(i_vcom) + abs(i_vrefp) + abs(i_vrefn) + abs(i_bias))
+echo "idd_references_ua = $&references_ua"
+let adc_current = v.xsensor.xchannel.vprobe_adc#branch
+wrdata adc_current.txt adc_current
 
 let electrode_sensor = v(drv_s) - v(sns_s)
 let electrode_reference = v(drv_r) - v(sns_r)

@@ -26,12 +26,13 @@ rdc out inn 1g
 xcl out cl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 rcl cl vcom 5k
 
-xdut vdd 0 vcom inn out rst en2 en1 en0 ib integrator
+* loop opened at the amplifier input for Tian's two injections
+vinj ina inn dc 0 ac 0
+iinj 0 ina dc 0 ac 0
+xdut vdd 0 vcom inn out rst en2 en1 en0 ib ina integrator
 
 .control
 let pm_worst = 999
-shell sh $ROOT/benches/open_loop.sh integrator
-source integrator.cir
 op
 let supply = v(vdd)
 let idd_ua = -i(vdd) * 1e6
@@ -52,15 +53,15 @@ foreach mode 1 2 3
     alter ven1 dc=$high
     alter ven2 dc=$high
   end
-  alter @v.xdut.vinj[acmag]=1
-  alter @i.xdut.iinj[acmag]=0
+  alter @vinj[acmag]=1
+  alter @iinj[acmag]=0
   ac dec 20 1 100meg
   set voltage_plot = $curplot
-  alter @v.xdut.vinj[acmag]=0
-  alter @i.xdut.iinj[acmag]=1
+  alter @vinj[acmag]=0
+  alter @iinj[acmag]=1
   ac dec 20 1 100meg
-  let x = -{$voltage_plot}.v(inn) / {$voltage_plot}.v(xdut.inng)
-  let iab = -i(v.xdut.vinj)
+  let x = -{$voltage_plot}.v(inn) / {$voltage_plot}.v(ina)
+  let iab = -i(vinj)
   let w = iab / (iab + 1)
   let t = -(1 + w * x) / (2 + x - w)
   let tdb = db(t)

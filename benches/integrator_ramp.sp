@@ -24,7 +24,7 @@ xcin inn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcl out cl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 rcl cl vcom 5k
 
-xdut vdd 0 vcom inn out rst en en en ib integrator
+xdut vdd 0 vcom inn out rst en en en ib inn integrator
 
 .control
 save v(out) v(vcom)

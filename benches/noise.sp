@@ -28,7 +28,7 @@ xcon vdd 0 vcom sns iout ibc conveyor
 
 * integrator with a dc path far below the band, kept out of the noise
 rdc out iout 100meg noisy=0
-xint vdd 0 vcom iout out rst en2 en1 en0 ibi integrator
+xint vdd 0 vcom iout out rst en2 en1 en0 ibi iout integrator
 xcl out cl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 rcl cl vcom 5k
 

@@ -24,7 +24,7 @@ rpar sensor_mid sns 4meg
 
 * receive path as the conveyor's load, band 3
 xconveyor vdd 0 vcom sns sum ib_cnv conveyor
-xintegrator vdd 0 vcom sum vint rst be2 be1 be0 ib_int integrator
+xintegrator vdd 0 vcom sum vint rst be2 be1 be0 ib_int sum integrator
 cw_sum sum 0 30f
 cw_drv drv 0 60f
 cw_sns sns 0 60f

@@ -12,6 +12,8 @@ C {opin.sym} -600 160 0 0 {name=p4 lab=OUT}
 C {ipin.sym} -600 200 0 0 {name=p5 lab=INT_RST}
 C {ipin.sym} -600 240 0 0 {name=p6 lab=BAND_EN[2:0]}
 C {iopin.sym} -600 280 0 0 {name=p7 lab=IB}
+C {ipin.sym} -600 320 0 0 {name=p8 lab=INA}
+T {amplifier input, wired to INN one level up so that a testbench can open the loop there} -560 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB
 L=4
 W=2
@@ -117,7 +119,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2620 -30 0 1 {name=l31 lab=D1}
 C {lab_pin.sym} 2620 30 0 1 {name=l32 lab=TAIL}
-C {lab_pin.sym} 2580 0 0 0 {name=l33 lab=INN}
+C {lab_pin.sym} 2580 0 0 0 {name=l33 lab=INA}
 C {lab_pin.sym} 2620 0 0 1 {name=l34 lab=VSS}
 T {lvt pair, weak inversion, area for flicker} 2660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=MN2

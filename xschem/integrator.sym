@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 180 120 180 {}
-L 4 -120 -20 -120 180 {}
-L 4 120 -20 120 180 {}
+L 4 -120 200 120 200 {}
+L 4 -120 -20 -120 200 {}
+L 4 120 -20 120 200 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
 T {@name} 130 -40 0 0 0.2 0.2 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout}
@@ -37,3 +37,6 @@ T {BAND_EN[2:0]} -115 114 0 0 0.2 0.2 {}
 B 5 -142.5 137.5 -137.5 142.5 {name=IB dir=inout}
 L 4 -140 140 -120 140 {}
 T {IB} -115 134 0 0 0.2 0.2 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=INA dir=in}
+L 4 -140 160 -120 160 {}
+T {INA} -115 154 0 0 0.2 0.2 {}

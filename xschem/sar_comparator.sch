@@ -10,6 +10,7 @@ C {ipin.sym} -400 -520 0 0 {name=p3 lab=INP}
 C {ipin.sym} -400 -480 0 0 {name=p4 lab=INN}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=CLK}
 C {opin.sym} -400 -400 0 0 {name=p6 lab=OUT}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=RST}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=MCI1 W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=p7 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 20 -370 0 0 {name=p8 sig_type=std_logic lab=VSS}
@@ -149,7 +150,7 @@ C {lab_pin.sym} 1830 250 0 0 {name=p97 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1870 250 0 0 {name=p98 sig_type=std_logic lab=VSS}
 T {sr latch nor, minimum} 1890 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -50 0 0 {name=MRPA W=0.84 L=0.15 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2120 -80 0 0 {name=p99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -80 0 0 {name=p99 sig_type=std_logic lab=mr_top}
 C {lab_pin.sym} 2120 -20 0 0 {name=p100 sig_type=std_logic lab=mr_mid}
 C {lab_pin.sym} 2080 -50 0 0 {name=p101 sig_type=std_logic lab=resetn}
 C {lab_pin.sym} 2120 -50 0 0 {name=p102 sig_type=std_logic lab=VDD}
@@ -233,3 +234,36 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 3000 0 0 {name=XCON model=cap_mim_m3_1 W=
 C {lab_pin.sym} 3400 2970 0 0 {name=pcon1 lab=outn}
 C {lab_pin.sym} 3400 3030 0 0 {name=pcon2 lab=VSS}
 T {matches outp} 3440 2980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MRPC W=0.84 L=0.15 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2120 -230 0 0 {name=p201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -170 0 0 {name=p202 sig_type=std_logic lab=mr_top}
+C {lab_pin.sym} 2080 -200 0 0 {name=p203 sig_type=std_logic lab=rsti}
+C {lab_pin.sym} 2120 -200 0 0 {name=p204 sig_type=std_logic lab=VDD}
+T {third input of the q gate: latch cleared while tracking and in reset} 2140 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 250 0 0 {name=MRNC W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2620 220 0 0 {name=p205 sig_type=std_logic lab=q}
+C {lab_pin.sym} 2620 280 0 0 {name=p206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2580 250 0 0 {name=p207 sig_type=std_logic lab=rsti}
+C {lab_pin.sym} 2620 250 0 0 {name=p208 sig_type=std_logic lab=VSS}
+T {sr latch nor, minimum} 2640 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -200 0 0 {name=MRI1 W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2920 -230 0 0 {name=p210 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 2920 -170 0 0 {name=p211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2880 -200 0 0 {name=p212 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 2920 -200 0 0 {name=p213 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -200 0 0 {name=MRI2 W=0.84 L=0.15 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3220 -230 0 0 {name=p214 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3220 -170 0 0 {name=p215 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 3180 -200 0 0 {name=p216 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 3220 -200 0 0 {name=p217 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -200 0 0 {name=MRI3 W=0.42 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3520 -230 0 0 {name=p218 sig_type=std_logic lab=rsti}
+C {lab_pin.sym} 3520 -170 0 0 {name=p219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3480 -200 0 0 {name=p220 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 3520 -200 0 0 {name=p221 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 -200 0 0 {name=MRI4 W=0.84 L=0.15 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 3820 -230 0 0 {name=p222 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 -170 0 0 {name=p223 sig_type=std_logic lab=rsti}
+C {lab_pin.sym} 3780 -200 0 0 {name=p224 sig_type=std_logic lab=rstb}
+C {lab_pin.sym} 3820 -200 0 0 {name=p225 sig_type=std_logic lab=VDD}
+T {reset input buffer, minimum} 2900 -280 0 0 0.2 0.2 {}

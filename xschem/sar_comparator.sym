@@ -8,11 +8,11 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 100 100 100 {}
-L 4 -100 -20 -100 100 {}
-L 4 100 -20 100 100 {}
+L 4 -100 120 100 120 {}
+L 4 -100 -20 -100 120 {}
+L 4 100 -20 100 120 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
-T {@name} -60 105 0 0 0.2 0.2 {}
+T {@name} -60 125 0 0 0.2 0.2 {}
 L 7 -100 0 -120 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout pinnumber=1}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -31,3 +31,6 @@ T {CLK} -95 74 0 0 0.2 0.2 {}
 L 7 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=OUT dir=out pinnumber=6}
 T {OUT} 95 -6 0 1 0.2 0.2 {}
+L 7 -100 100 -120 100 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=RST dir=in pinnumber=7}
+T {RST} -95 94 0 0 0.2 0.2 {}
