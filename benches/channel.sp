@@ -145,8 +145,8 @@ echo "idd_ua = $&idd_ua"
 
 * each block's share of the VDD current, and the bench references
 foreach block bias dac conveyor integrator adc
-  meas tran i_$block avg v.xsensor.xchannel.vprobe_{$block}#branch from=12u to=t_done
-  let share_ua = 1e6 * i_$block
+  meas tran block_{$block} avg v.xsensor.xchannel.vprobe_{$block}#branch from=12u to=t_done
+  let share_ua = 1e6 * block_{$block}
   echo "idd_{$block}_ua = $&share_ua"
 end
 let references_ua = 1e6 * (abs(i_vcom) + abs(i_vrefp) + abs(i_vrefn) + abs(i_bias))

@@ -10,7 +10,7 @@ vcm vcm_src 0 {vdd/2}
 
 * input difference built in series on the positive side
 vcentre c1 vcm_src dc {centre}
-vtriangle c2 c1 pwl(0 {-8m*triangle} {160*period} {8m*triangle} {320*period} {-8m*triangle})
+vtriangle c2 c1 pwl(0 {-8m*triangle} {80*period} {8m*triangle} {160*period} {-8m*triangle})
 vsquare c3 c2 pulse({-overdrive} {overdrive} {2*period} 1n 1n {2*period-2n} {4*period})
 rsp c3 inp 10k
 csp inp 0 2.8p
@@ -27,7 +27,7 @@ cload out 0 10f
 
 .control
 save vdd inp inn clk out
-tran 2n 520.832u
+tran 2n 260.416u
 let half = v(vdd)[0] / 2
 let difference = v(inp) - v(inn)
 meas tran t_up when v(out)=$&half cross=1 from=5u

@@ -41,30 +41,30 @@ C {lab_pin.sym} 620 430 0 0 {name=p24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 400 0 0 {name=p25 sig_type=std_logic lab=clki}
 C {lab_pin.sym} 620 400 0 0 {name=p26 sig_type=std_logic lab=VSS}
 T {weak tail, so a decision takes tens of ns and kicks the inputs gently} 640 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M1 W=16 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=M1 W=32 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 520 220 0 0 {name=p27 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 520 280 0 0 {name=p28 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 480 250 0 0 {name=p29 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 520 250 0 0 {name=p30 sig_type=std_logic lab=VSS}
-T {input pair 16 um2 for about 1 mV sigma offset} 540 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M2 W=16 L=1 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {input pair 64 um2, about 0.5 mV sigma offset} 540 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 250 0 0 {name=M2 W=32 L=2 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 820 220 0 0 {name=p31 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 820 280 0 0 {name=p32 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 250 0 0 {name=p33 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 820 250 0 0 {name=p34 sig_type=std_logic lab=VSS}
-T {input pair 16 um2 for about 1 mV sigma offset} 840 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M3 W=1 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {input pair 64 um2, about 0.5 mV sigma offset} 840 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 100 0 0 {name=M3 W=2 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 520 70 0 0 {name=p35 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 520 130 0 0 {name=p36 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 480 100 0 0 {name=p37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 520 100 0 0 {name=p38 sig_type=std_logic lab=VSS}
-T {latch nmos, regeneration} 540 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M4 W=1 L=0.15 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
+T {latch nmos, longer than minimum: at W 1 L 0.15 its mismatch set most of the offset} 540 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M4 W=2 L=0.5 model=nfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=p39 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 820 130 0 0 {name=p40 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 780 100 0 0 {name=p41 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 820 100 0 0 {name=p42 sig_type=std_logic lab=VSS}
-T {latch nmos, regeneration} 840 80 0 0 0.2 0.2 {}
+T {latch nmos, longer than minimum: at W 1 L 0.15 its mismatch set most of the offset} 840 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 -50 0 0 {name=M5 W=1 L=0.15 model=pfet_01v8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 520 -80 0 0 {name=p43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -20 0 0 {name=p44 sig_type=std_logic lab=outp}
