@@ -2,22 +2,37 @@ receive path input-referred current noise, every band
 
 .options sparse
 
-vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-rcm vcm vcom 10k
+.include $ROOT/spice/dac.spice
+
+vdd vdd_src 0 {vdd}
+rdd vdd_src vdd 10
+vcom vcom_src 0 {vdd/2}
+rcom vcom_src vcom 100
+vrefp vrefp_src 0 {vdd/2+0.6}
+rrefp vrefp_src vrefp 100
+vrefn vrefn_src 0 {vdd/2-0.6}
+rrefn vrefn_src vrefn 100
 
 * 100 na drawn out of each ib
-ibuf ibb 0 100n
-rbuf ibb 0 1g
+irefa iba 0 100n
+rrefa iba 0 1g
+irefb ibb 0 100n
+rrefb ibb 0 1g
+iout ibo 0 100n
+rout ibo 0 1g
 icon ibc 0 100n
 rcon ibc 0 1g
 iint ibi 0 100n
 rint ibi 0 1g
 
-* output buffer parked at vcom drives the sensor
-rin vcom bufin 10k
-xbuf vdd 0 bufin drv ibb dac_outbuf
-rs1 drv s1 100
+* dac parked on the middle tap drives the sensor
+vsel sel_src 0 {vdd}
+rsel sel_src sel8 1k
+rlow low 0 1k
+xdac vdd 0 vrefp vrefn low low low low low low low low sel8 low low low low low low low low
++ iba ibb ibo drv dac
+vprobe drv drv_s dc 0 ac 0
+rs1 drv_s s1 100
 rs2 s1 sns 4meg
 cs2 s1 sns 20p
 
@@ -47,6 +62,34 @@ let out_v = v(out)
 echo "out_v = $&out_v"
 let supply = v(vdd)
 set high = "$&supply"
+
+* drive path share
+* the noise on drv is referred to the input by the ratio of the transfers to out
+* from a series voltage at drv and from isig, so it does not depend on the band
+noise v(drv) isig dec 50 100 10k
+setplot previous
+let drive_noise = onoise_spectrum
+set spectrum_plot = $curplot
+ac dec 50 100 10k
+let from_current = v(out)
+set current_plot = $curplot
+alter isig acmag=0
+alter vprobe acmag=1
+ac dec 50 100 10k
+alter vprobe acmag=0
+alter isig acmag=1
+let from_voltage = v(out)
+let density = {$spectrum_plot}.drive_noise * abs(from_voltage) / abs({$current_plot}.from_current)
+
+* trapezoids on the log grid
+let weighted = density * density * real(frequency)
+let last = length(weighted) - 1
+set last = "$&last"
+let step = ln(1e4 / 1e2) / $last
+let drive_power = step * (mean(weighted) * length(weighted) - (weighted[0] + weighted[$last]) / 2)
+let drive_rms_pa = sqrt(drive_power) * 1e12
+set drive_text = "$&drive_rms_pa"
+
 setplot const
 let worst = 0
 * band 3, 2, 1, 0
@@ -72,5 +115,6 @@ foreach band 3 2 1 0
 end
 let in_rms_pa = worst
 echo "in_rms_pa = $&in_rms_pa"
+echo "drive_rms_pa = $drive_text"
 .endc
 .end

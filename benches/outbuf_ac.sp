@@ -23,7 +23,11 @@ rlow low 0 1k
 
 xstring vrefp vrefn vh vl 0 dac_string1
 xcore vdd 0 vh vl iba ibb sel16 low low low low low low low low low low low low low low low sel0 tap dac_core
-xdut vdd 0 tap drv ibo dac_outbuf
+xdut vdd 0 tap fb drv ibo dac_outbuf
+
+* loop broken at the feedback port, series and shunt probes for Tian's method
+vinj fb drv dc 0 ac 0
+iinj 0 fb dc 0 ac 0
 
 * sensor to vcom, or the resistor when csens is left out
 rsens drv sa 100
@@ -31,8 +35,6 @@ csens sa vcm 20p
 rpar sa vcm 4meg
 
 .control
-shell sh $ROOT/benches/open_loop.sh outbuf
-source outbuf.cir
 op
 let supply = v(vdd)
 set supply = $&supply
@@ -59,17 +61,16 @@ foreach tap 16 0
       alter csens 1e-18
     end
 
-    * Tian's method at the gate of M2
-    alter @v.xdut.vinj[acmag]=1
-    alter @i.xdut.iinj[acmag]=0
+    alter vinj acmag=1
+    alter iinj acmag=0
     ac dec 20 10 100meg
-    let x = -v(drv) / v(xdut.fb)
+    let x = -v(drv) / v(fb)
     set voltage_plot = $curplot
-    alter @v.xdut.vinj[acmag]=0
-    alter @i.xdut.iinj[acmag]=1
+    alter vinj acmag=0
+    alter iinj acmag=1
     ac dec 20 10 100meg
-    alter @i.xdut.iinj[acmag]=0
-    let iab = -i(v.xdut.vinj)
+    alter iinj acmag=0
+    let iab = -i(vinj)
     let w = iab / (iab + 1)
     let t = -(1 + w * {$voltage_plot}.x) / (2 + {$voltage_plot}.x - w)
     let tdb = db(t)

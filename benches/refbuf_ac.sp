@@ -21,7 +21,7 @@ rlow low 0 1k
 
 xstring vrefp vrefn vh vl 0 dac_string1
 xcore vdd 0 vh vl iba ibb low low low low low low low low sel8 low low low low low low low low tap dac_core
-xout vdd 0 tap drv ibo dac_outbuf
+xout vdd 0 tap drv drv ibo dac_outbuf
 
 rsens drv sa 100
 csens sa vcm 20p

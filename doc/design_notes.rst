@@ -24,6 +24,21 @@ Output buffer offset
 Output buffer bandwidth with the sensor
    At fast the sensor's 20 pF pole peaked the output buffer beyond 30 kHz. The Miller capacitor is now 60 um by 60 um, and the closed-loop bandwidth stays within 17 to 28 kHz over corners and loads (outbuf_ac).
 
+Output buffer harmonics from its input pair
+   The stimulus bench read HD3 -45.3 dBc at slow (-47.1 at tt, -48.6 at fast). The buffer smooths each 13 us step over several microseconds, so its pair carries up to 55 mV of differential input at the zero crossings. With the loop opened at FB at slow, the 240 um2 lvt pair on a 50 nA tail delivered 3.95 nA at 5 mV but only 35.4 nA at 55 mV, 82 % of the linear current (54 % in incremental transconductance), and the buffer alone on an exact 17-level staircase gave HD3 -46.0 dBc at slow, so the compression was the buffer's. Each pair device now has 0.49 Mohm of res_high_po in its source (two 250 um units) on a 100 nA tail, so gm R is about 0.7 and the small-signal transconductance stays near 0.76 uS. At 55 mV the pair delivers 97 % of the linear current. The stimulus bench now reads a worst harmonic of -52.9, -53.3 and -52.9 dBc at tt, slow and fast (HD3 in each, the level of the string's own quantization), and -51.4 and -51.8 dBc over 16 samples at tt and at slow.
+
+Even harmonic set by the tail
+   With the pair made linear, HD2 became the largest harmonic of the buffer alone (-53.5 dBc at slow). The tail node follows the input from 0.18 to 0.51 V at slow, and the tail current moves by 5 % over that swing, which changes the bandwidth with the level. An ideal tail gave -57.6 dBc, so about half of HD2 comes from the tail's output conductance. It stays as it is, 3 dB inside the -50 dBc aim.
+
+Offset of the degenerated pair
+   Degeneration divides the pair's transconductance but not its own offset, so the load mirror's share grows. With one W 1.5/L 20 device a side at 50 nA, the buffer alone showed 1.58 mV sigma (16 samples at tt), against 1.28 mV for the previous buffer on the same samples. Each mirror side is now two such devices in series, and the second stage has 8 fingers to keep its ratio to the stacked load, which gave 1.03 mV sigma at tt and 1.13 mV at slow.
+
+Output buffer margin with the stacked mirror
+   The stacked mirror adds a pole, and with the 0.6 uA sink the margin on the sensor fell to 48 deg at fast (outbuf_ac). The sink is now 0.8 uA (32 fingers), which gave 54.8 to 64.9 deg over corners, and a Miller capacitor of 63 um by 63 um holds the closed-loop bandwidth at 15.3 to 29.7 kHz over corners and both loads. Degeneration widens that spread, because the gain of the pair now follows the res_high_po corner, so the range has little margin at either end.
+
+Bias noise through the output sink
+   Once the noise bench drove the buffer from the DAC, the largest part of the drive path's noise was the buffer's own NMOS reference: a 25 nA diode copied 32 times into the sink, whose current noise reaches DRV through the buffer's output impedance. The reference and its PMOS feed now run at 100 nA (4 fingers each), 8 times below the sink, and the drive path's share at slow and 70 C fell from 59.3 to 42.6 pA (noise bench).
+
 SAR ADC and sequencer
 ---------------------
 
@@ -82,7 +97,10 @@ Two co-simulations in one deck
    ngspice registers each d_cosim instance in a table of irreversible models, and two instances under the default rank overwrite each other's slot. The channel bench runs both sequencers inside one co-simulation (impel_cosim_pair) instead.
 
 Loops closed inside the cells
-   The feedback loops of the buffers, the conveyor and the integrator close inside their cells, where a deck cannot break them. The loop-gain benches call a script that rewrites the cell netlist of the run, adds a series and a shunt probe at the break, and runs Tian's two-injection method on the rewritten deck. The script names schematic devices, so it must follow the layout when a cell is extracted.
+   The feedback loops of the buffers, the conveyor and the integrator close inside their cells, where a deck cannot break them. The loop-gain benches call a script that rewrites the cell netlist of the run, adds a series and a shunt probe at the break, and runs Tian's two-injection method on the rewritten deck. The script names schematic devices, so it must follow the layout when a cell is extracted. The output buffer no longer needs it: its inverting input is the FB port, spice/dac.spice ties FB to DRV, and outbuf_ac breaks the loop between DRV and FB with the two probes at the top of the deck. On the previous buffer this read the same 57.4 deg at fast as the netlist edit.
 
 Noise bench read 455 pA
    The first DC path across the integrator capacitor was 10 Gohm, and the conveyor's residual across it saturated the integrator. A 100 Mohm path marked noiseless fixed it; its pole cancels when the output noise is referred to the input current.
+
+Noise bench drove the output buffer from VCOM
+   The first noise bench fed the output buffer from VCOM through 10 kohm, so VCOM noise cancelled across the sensor and the DAC's own noise was absent. The buffer is now driven by the DAC parked on the middle tap (string 1, the core and the buffer through spice/dac.spice, SEL[8] high), with VCOM and both references through 100 ohm. The bench also prints drive_rms_pa, the noise on DRV referred to the input by the ratio of two transfers to the integrator output (a series voltage at DRV and the input current). On the previous reference this gave 48.4 pA at tt in band 3, where the sum of the per-device input noise of every DAC device gave 45.8 pA. res_high_po devices make thermal noise in .noise (5.97 pA from one degeneration resistor in that run), and the deck keeps the Sparse solver, because KLU breaks .noise.
