@@ -60,6 +60,15 @@ Wide co-simulation ports
 SR latch hysteresis
    The NAND SR latch loaded the two comparator outputs unequally, depending on its state, which gave 2.5 mV of hysteresis. Inverters now buffer the comparator outputs, and the latch is a NOR latch.
 
+Supply current set by the power-up state of the comparator latch
+   The channel's supply figure moved by several percent when only the deck changed (8.20 uA in the clean-clone run of commit 3ab1adf, 8.52 uA at tt once supply probes were added). The ADC's own current against time (``adc_current.txt`` of the channel bench at tt) showed 42.7 uA from power-up until the first conversion at about 130 us, and 0.002 uA between conversions afterwards. The NOR latch behind the StrongARM holds its state through precharge, and the operating point left it between the rails, where both output inverters conduct. The latch now has a third input, buffered from TRACK by two inverters, which clears it while the ADC tracks and so in reset. The ADC's share fell to 0.022 uA and the total to 7.08 uA, and a second deck that saves two more nodes gave the same 7.0847 uA (channel bench and a copy of it, tt).
+
+Comparator offset over mismatch
+   The first comparator bench gave a worst offset of 2.9 mV over 16 samples at tt against the plan's 2 mV, with the 16 um2 input pair and minimum-size latch devices. The input pair is now W 32 L 2 and the latch NMOS W 2 L 0.5, which gave 1.20 mV worst at tt and 1.60 mV at fast, with decisions in 75 ns or less at a quarter LSB (comparator bench, 16 samples a corner). The comparator now takes about 45 ns at tt, well inside the 300 ns that the sequencer leaves.
+
+Comparator threshold read during the kickback
+   The comparator bench first read the input difference at the instant the output switched, which falls inside the decision and its kickback onto the inputs, and it reported 3.1 mV of hysteresis on a nominal comparator. The difference is now read just before the clock edges of the deciding cycle and of the cycle before it, and the threshold is taken midway between the two, which gave 0.008 mV at tt.
+
 Conveyor
 --------
 
