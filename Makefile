@@ -8,9 +8,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/impel_sequencer.sv
 COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_pair.vvp
 
-.PHONY: all netlists rtl test pytest signoff measure clean
+.PHONY: all netlists rtl layout test pytest signoff measure clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,19 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 rtl: $(COSIM)
 
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/dac_refbuf.gds
+
+layout: $(LAYOUT)
+
+# magic reports a script error and still exits 0, so the target is removed first and checked after
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	$(MAGIC) $< </dev/null >$(basename $@).log 2>&1
+	@! grep -q 'Error' $(basename $@).log || { grep 'Error' $(basename $@).log; exit 1; }
+	@test -s $@
+
 build/rtl/impel_cosim.vvp: rtl/impel_cosim.sv $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
@@ -35,7 +48,7 @@ build/rtl/impel_cosim_pair.vvp: rtl/impel_cosim_pair.sv rtl/impel_cosim.sv $(RTL
 pytest:
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config; \

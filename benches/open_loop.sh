@@ -6,7 +6,7 @@ set -e
 loop=$1
 
 case $loop in
-refbuf|outbuf)
+outbuf)
     # unity-gain buffer: gate of the inverting input device M2 split from OUT
     awk -v cell="dac_$loop" '
         tolower($1) == ".subckt" && $2 == cell { inside = 1 }

@@ -1,62 +1,73 @@
-DAC reference buffers, loop gain on string 2
+DAC reference buffers, loop gain at the FB port on a string-2 equivalent
 
 vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-vrp vrp 0 {vdd/2+0.6}
-vrn vrn 0 {vdd/2-0.6}
-rrp vrp vrefp 100
-rrn vrn vrefn 100
+vhs vhs 0 {vdd/2+0.2}
+vls vls 0 {vdd/2-0.2}
+rhs vhs vh 100k
+rls vls vl 100k
 
 iba iba 0 100n
 rba iba 0 1g
 ibb ibb 0 100n
 rbb ibb 0 1g
-ibo ibo 0 100n
-rbo ibo 0 1g
-
-* middle tap, as in reset and idle
-vsel8 s8 0 {vdd}
-rsel8 s8 sel8 1k
-rlow low 0 1k
-
-xstring vrefp vrefn vh vl 0 dac_string1
-xcore vdd 0 vh vl iba ibb low low low low low low low low sel8 low low low low low low low low tap dac_core
-xout vdd 0 tap drv ibo dac_outbuf
-
-rsens drv sa 100
-csens sa vcm 20p
-rpar sa vcm 4meg
-
-.control
-shell sh $ROOT/benches/open_loop.sh refbuf
-source refbuf.cir
-op
-let top = v(xcore.top)
-let bottom = v(xcore.bottom)
-echo "string 2 ends: top $&top V, bottom $&bottom V"
-set pm_worst = 999
 
 * xa holds the top of string 2 at vcom + 0.2 V, xb the bottom at vcom - 0.2 V
+xa vdd 0 vh top iba fba dac_refbuf
+xb vdd 0 vl bottom ibb fbb dac_refbuf
+
+* each loop opened at its FB port by a series and a shunt source (Tian)
+vinja fba top dc 0 ac 0
+iinja 0 fba dc 0 ac 0
+vinjb fbb bottom dc 0 ac 0
+iinjb 0 fbb dc 0 ac 0
+
+* string 2 as eight kit segments of 25 units, off switch junctions at each joint
+xs1 bottom n1 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+xs2 n1 n2 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+xs3 n2 n3 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+xs4 n3 n4 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+xs5 n4 n5 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+xs6 n5 n6 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+xs7 n6 n7 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+xs8 n7 top 0 sky130_fd_pr__res_high_po W=0.69 L=237.5 mult=1
+cj1 n1 0 6f
+cj2 n2 0 6f
+cj3 n3 0 6f
+cj4 n4 0 6f
+cj5 n5 0 6f
+cj6 n6 0 6f
+cj7 n7 0 6f
+
+* a selected end tap: switch resistance, the tap line and the output buffer input
+rsel top tap 20k
+ctap tap 0 0.3p
+
+.control
+op
+let top_v = v(top)
+let bottom_v = v(bottom)
+echo "string 2 ends: top $&top_v V, bottom $&bottom_v V"
+set pm_worst = 999
+
 foreach index 1 2
   if $index = 1
-    set buffer = xa
+    set buffer = a
     set end = top
   else
-    set buffer = xb
+    set buffer = b
     set end = bottom
   end
 
-  * Tian's method at the gate of M2
-  alter @v.xcore.{$buffer}.vinj[acmag]=1
-  alter @i.xcore.{$buffer}.iinj[acmag]=0
+  alter @vinj{$buffer}[acmag]=1
+  alter @iinj{$buffer}[acmag]=0
   ac dec 20 10 100meg
-  let x = -v(xcore.{$end}) / v(xcore.{$buffer}.fb)
+  let x = -v({$end}) / v(fb{$buffer})
   set voltage_plot = $curplot
-  alter @v.xcore.{$buffer}.vinj[acmag]=0
-  alter @i.xcore.{$buffer}.iinj[acmag]=1
+  alter @vinj{$buffer}[acmag]=0
+  alter @iinj{$buffer}[acmag]=1
   ac dec 20 10 100meg
-  alter @i.xcore.{$buffer}.iinj[acmag]=0
-  let iab = -i(v.xcore.{$buffer}.vinj)
+  alter @iinj{$buffer}[acmag]=0
+  let iab = -i(vinj{$buffer})
   let w = iab / (iab + 1)
   let t = -(1 + w * {$voltage_plot}.x) / (2 + {$voltage_plot}.x - w)
   let tdb = db(t)
@@ -65,7 +76,7 @@ foreach index 1 2
   meas ac phase find tph at=unity
   let pm = 180 + phase
   let dc_gain = tdb[0]
-  echo "$buffer ($end): dc gain $&dc_gain dB, unity $&unity Hz, margin $&pm deg"
+  echo "x$buffer ($end): dc gain $&dc_gain dB, unity $&unity Hz, margin $&pm deg"
   if pm < $pm_worst
     set pm_worst = $&pm
   end

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -130 -20 130 -20 {}
-L 4 -130 100 130 100 {}
-L 4 -130 -20 -130 100 {}
-L 4 130 -20 130 100 {}
+L 4 -130 120 130 120 {}
+L 4 -130 -20 -130 120 {}
+L 4 130 -20 130 120 {}
 T {@symname} -40 -50 0 0 0.3 0.3 {}
 T {@name} 135 -40 0 0 0.2 0.2 {}
 B 5 -152.5 -2.5 -147.5 2.5 {name=VDD dir=inout}
@@ -28,3 +28,6 @@ T {OUT} -125 56 0 0 0.2 0.2 {}
 B 5 -152.5 77.5 -147.5 82.5 {name=IB dir=inout}
 L 4 -150 80 -130 80 {}
 T {IB} -125 76 0 0 0.2 0.2 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=FB dir=in}
+L 4 -150 100 -130 100 {}
+T {FB} -125 96 0 0 0.2 0.2 {}
