@@ -22,10 +22,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  -o $(dir $@) $<
 	@test -s $@
 
+build/layout/dac_core.gds: build/layout/dac_refbuf.gds
+
 rtl: $(COSIM)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/dac_refbuf.gds
+LAYOUT := build/layout/dac_refbuf.gds build/layout/dac_core.gds
 
 layout: $(LAYOUT)
 

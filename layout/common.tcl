@@ -55,6 +55,8 @@ proc place {name generator x y args} {
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::$generator $name {*}$args
     select cell $name
+    move to [um $x] [um $y]
+    select cell $name
     set values [box values]
     set scale [cif scale out]
     set x1 [expr {[lindex $values 0] * $scale}]
