@@ -82,7 +82,31 @@ Two co-simulations in one deck
    ngspice registers each d_cosim instance in a table of irreversible models, and two instances under the default rank overwrite each other's slot. The channel bench runs both sequencers inside one co-simulation (impel_cosim_pair) instead.
 
 Loops closed inside the cells
-   The feedback loops of the buffers, the conveyor and the integrator close inside their cells, where a deck cannot break them. The loop-gain benches call a script that rewrites the cell netlist of the run, adds a series and a shunt probe at the break, and runs Tian's two-injection method on the rewritten deck. The script names schematic devices, so it must follow the layout when a cell is extracted.
+   The feedback loops of the buffers, the conveyor and the integrator close inside their cells, where a deck cannot break them. The loop-gain benches call a script that rewrites the cell netlist of the run, adds a series and a shunt probe at the break, and runs Tian's two-injection method on the rewritten deck. The script names schematic devices, which an extraction renames. The reference buffer therefore has a feedback port (FB) that dac_core wires to its output, and refbuf_ac opens the loop at that port with no netlist editing. The other loops still use the script.
 
 Noise bench read 455 pA
    The first DC path across the integrator capacitor was 10 Gohm, and the conveyor's residual across it saturated the integrator. A 100 Mohm path marked noiseless fixed it; its pole cancels when the output noise is referred to the input current.
+
+Drawn DAC core
+--------------
+
+The reference buffer (layout/dac_refbuf.tcl) and the core (layout/dac_core.tcl) are drawn by Magic scripts on the kit's device generators, and ``make layout`` writes their GDS under build/layout. A picture of the core is in doc/dac_core.png, made by layout/dac_core_png.py.
+
+Crossing stubs in one channel
+   The two rows of the common-centroid pair face each other across one routing channel, and with ABBA over BAAB every column needs the first bus both above and below the mirror bus, so the metal2 stubs of the two rows ran into each other (the layout script's own check stopped the build). The top pair row is now shifted 1.5 um, and each row of devices has its own half of the channel, joined left of the rows.
+
+MIM plate too close to the signal buses
+   The first refbuf layout failed DRC (capm.2b_a in KLayout, capm.11 in Magic) because the via pad on the first bus sat 0.75 um from the Miller capacitor's bottom plate. The via now sits 2 um from the plate (signoff run signoff/dac_refbuf.toml --only drc,lvs).
+
+Dummy sheet beside the supply rail
+   The metal1 sheet that ties each pair dummy to its tap ring is wider than 3 um, and it stood 0.27 um from the VSS rail (met1.3b and m1.3ab). The sheet now covers the rail, so both are one shape (same run).
+
+N-well gap in the tap slices
+   The inverter PMOS and the lvt switch PMOS of each slice had their wells 1.0 um apart, under the 1.27 um minimum (nwell.2a in signoff run signoff/dac_core.toml --only drc,lvs). The gap is now 1.5 um.
+
+Raised gate contact near the diffusion strips
+   The metal1 that lifts each switch-slice gate contact clear of the strips was painted with a half-width overhang, which reached 0.13 um from the source and drain strips (met1.2, same run). It now starts at the contact centre.
+
+Multi-finger devices kept as drawn fingers
+   MN2 and MP5 of the reference buffer are drawn as 22 fingers of W 2 um, the finger width that the sink was sized with under hsa, so the extracted sink ratio keeps the schematic's narrow-width behaviour. Magic extracts each finger as its own device and LVS merges them.
+
