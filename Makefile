@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/impel_sequencer.sv
 COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_pair.vvp
 
-.PHONY: all netlists rtl layout test pytest signoff measure clean
+.PHONY: all netlists rtl layout picture test pytest signoff measure clean
 
 all: netlists rtl layout
 
@@ -23,6 +23,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@test -s $@
 
 build/layout/dac_core.gds: build/layout/dac_refbuf.gds
+
+# klayout's Python module draws the committed picture of the core
+picture: build/layout/dac_core.gds
+	$(PYTHON_EXE) layout/dac_core_png.py $< doc/dac_core.png
 
 rtl: $(COSIM)
 

@@ -70,7 +70,7 @@ Build everything and run the tests and the sign-off:
 
     make test
 
-`make test` netlists the xschem cells, compiles the sequencer with Icarus, runs the extraction tests with pytest and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, with xschem, ngspice 45 (with d_cosim and Icarus' libvvp) and Icarus Verilog on the path, and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which holds every figure not met yet and every part not built yet.
+`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the DAC core with Magic, runs the extraction tests with pytest and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, with xschem, Magic, netgen, ngspice 45 (with d_cosim and Icarus' libvvp) and Icarus Verilog on the path, and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which holds every figure not met yet and every part not built yet.
 
 ## Tree
 
@@ -80,7 +80,8 @@ Build everything and run the tests and the sign-off:
 | `spice/` | levels above the leaves: `dac`, `sar_adc`, `impel_channel` |
 | `benches/` | ngspice benches, named as in `signoff/impel.toml` |
 | `rtl/` | sequencer and its co-simulation wrapper |
+| `layout/` | Magic scripts that draw the reference buffer and the DAC core, and the script for the core's picture |
 | `impel/` | extraction of admittance from the code stream, bench post-processing |
-| `tests/` | pytest tests, with their inputs in `tests/cases/` |
-| `signoff/` | configuration, the locked limits and the open items |
-| `doc/` | design review table and design notes |
+| `tests/` | pytest tests, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `signoff/` | configurations (the channel, the drawn reference buffer and the drawn core), the locked limits and the open items |
+| `doc/` | design review table, design notes and a picture of the drawn core |
