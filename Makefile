@@ -8,7 +8,7 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/impel_sequencer.sv
 COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_pair.vvp
 
-.PHONY: all netlists rtl layout picture test pytest signoff measure clean
+.PHONY: all netlists rtl layout picture test pytest signoff measure crossings clean
 
 all: netlists rtl layout
 
@@ -65,6 +65,16 @@ test: netlists rtl pytest signoff
 # the channel post prints the recovered admittance beside the sensor's analytic one
 measure: netlists rtl layout
 	signoff sim signoff/impel.toml channel --corner tt
+
+# shortest bench of each block at the crossings of the ranges, outside CI; results go to doc/crossings.rst
+CROSSING_CORNERS := slow_hot,slow_cold_passives,fast_cold,fast_hot_low
+CROSSING_BENCHES := refbuf_ac core_levels outbuf_ac conveyor_dc conveyor_ac integrator_ramp integrator_ac sar_dither comparator
+
+crossings: netlists rtl layout
+	@mkdir -p build/crossings
+	signoff sim crossings/impel_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  --out build/crossings/run >build/crossings/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings/crossings.log; exit $$status
 
 clean:
 	rm -rf build
