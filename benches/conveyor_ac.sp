@@ -19,15 +19,18 @@ isig 0 sns dc 0
 vhold hold 0 {vdd/2}
 rhold iout hold 1k
 
-xdut vdd 0 vcom sns iout ib conveyor
+* each loop broken between its ports by a series and a shunt probe
+xdut vdd 0 vcom sns iout ib g gc fo vg conveyor
+vreg gc g dc 0 ac 0
+ireg 0 gc dc 0 ac 0
+vfol vg fo dc 0 ac 0
+ifol 0 vg dc 0 ac 0
 
 .control
 let pm_regulation = 999
 let pm_follower = 999
 
-* Tian's method: voltage injection, then current injection, at the break
-shell sh $ROOT/benches/open_loop.sh regulation
-source regulation.cir
+* Tian's method: voltage injection, then current injection
 foreach current -100n 100n
   foreach source 1 2
     alter isig dc=$current
@@ -38,15 +41,16 @@ foreach current -100n 100n
       alter rs2 1.8meg
       alter cs2 1e-18
     end
-    alter @v.xdut.vinj[acmag]=1
-    alter @i.xdut.iinj[acmag]=0
+    alter @vreg[acmag]=1
+    alter @ireg[acmag]=0
     ac dec 20 1 100meg
     set voltage_plot = $curplot
-    alter @v.xdut.vinj[acmag]=0
-    alter @i.xdut.iinj[acmag]=1
+    alter @vreg[acmag]=0
+    alter @ireg[acmag]=1
     ac dec 20 1 100meg
-    let x = -{$voltage_plot}.v(xdut.g) / {$voltage_plot}.v(xdut.gb)
-    let iab = -i(v.xdut.vinj)
+    alter @ireg[acmag]=0
+    let x = -{$voltage_plot}.v(g) / {$voltage_plot}.v(gc)
+    let iab = -i(vreg)
     let w = iab / (iab + 1)
     let t = -(1 + w * x) / (2 + x - w)
     let tdb = db(t)
@@ -62,21 +66,20 @@ foreach current -100n 100n
   end
 end
 
-shell sh $ROOT/benches/open_loop.sh follower
-source follower.cir
 alter rs2 4meg
 alter cs2 20p
 foreach current -100n 100n
   alter isig dc=$current
-  alter @v.xdut.vinj[acmag]=1
-  alter @i.xdut.iinj[acmag]=0
+  alter @vfol[acmag]=1
+  alter @ifol[acmag]=0
   ac dec 20 1 100meg
   set voltage_plot = $curplot
-  alter @v.xdut.vinj[acmag]=0
-  alter @i.xdut.iinj[acmag]=1
+  alter @vfol[acmag]=0
+  alter @ifol[acmag]=1
   ac dec 20 1 100meg
-  let x = -{$voltage_plot}.v(xdut.fo) / {$voltage_plot}.v(xdut.vg)
-  let iab = -i(v.xdut.vinj)
+  alter @ifol[acmag]=0
+  let x = -{$voltage_plot}.v(fo) / {$voltage_plot}.v(vg)
+  let iab = -i(vfol)
   let w = iab / (iab + 1)
   let t = -(1 + w * x) / (2 + x - w)
   let tdb = db(t)
@@ -91,12 +94,10 @@ foreach current -100n 100n
   end
 end
 
-let pm_all = pm_regulation
-if pm_follower < pm_all
-  let pm_all = pm_follower
-end
 echo "regulation_phase_margin_deg = $&pm_regulation"
 echo "follower_phase_margin_deg = $&pm_follower"
-echo "phase_margin_deg = $&pm_all"
+
+* the follower has its own row, so phase_margin_deg is the regulation loop alone
+echo "phase_margin_deg = $&pm_regulation"
 .endc
 .end

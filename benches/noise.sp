@@ -24,7 +24,7 @@ cs2 s1 sns 20p
 * noise is referred to this current into sns
 isig 0 sns dc 0 ac 1
 
-xcon vdd 0 vcom sns iout ibc conveyor
+xcon vdd 0 vcom sns iout ibc cnv_gate cnv_gate cnv_mirror cnv_mirror conveyor
 
 * integrator with a dc path far below the band, kept out of the noise
 rdc out iout 100meg noisy=0

@@ -21,19 +21,6 @@ refbuf|outbuf)
         { print }
     ' cells.spice > cells_$loop.spice
     ;;
-regulation)
-    # common-gate gate split from the boost amplifier output
-    sed -e '/^XMPG /s/^XMPG X G /XMPG X GB /' \
-        -e '/^XMPG /a Vinj GB G dc 0 ac 0' \
-        -e '/^XMPG /a Iinj 0 GB dc 0 ac 0' cells.spice > cells_$loop.spice
-    ;;
-follower)
-    # follower source and its bias split from the mirror gates
-    sed -e '/^XMPF /s/^XMPF VSS X VG VG /XMPF VSS X FO FO /' \
-        -e '/^XMPFB /s/^XMPFB VG /XMPFB FO /' \
-        -e '/^XMPF /a Vinj VG FO dc 0 ac 0' \
-        -e '/^XMPF /a Iinj 0 VG dc 0 ac 0' cells.spice > cells_$loop.spice
-    ;;
 integrator)
     # inverting input gate of the op-amp split from the summing node
     sed -e '/^XMN1 /s/^XMN1 D1 INN /XMN1 D1 INNG /' \

@@ -23,7 +23,7 @@ cpar sensor_mid sns 20p
 rpar sensor_mid sns 4meg
 
 * receive path as the conveyor's load, band 3
-xconveyor vdd 0 vcom sns sum ib_cnv conveyor
+xconveyor vdd 0 vcom sns sum ib_cnv cnv_gate cnv_gate cnv_mirror cnv_mirror conveyor
 xintegrator vdd 0 vcom sum vint rst be2 be1 be0 ib_int integrator
 cw_sum sum 0 30f
 cw_drv drv 0 60f

@@ -57,6 +57,12 @@ Output unit drain voltage
 Follower loop margin
    The mirror and follower loop first showed 21 to 25 deg of margin (conveyor_ac). The cause was the transit delay of the mirror's long stacks of four 18 um devices, not the follower, and more follower current did not help. Units of three stacked devices and 0.61 pF at the mirror input drain gave 49 to 58 deg over corners. The regulation loop was then made faster (2.5 pF with 0.89 Mohm) to win back the lag.
 
+Residual at slow from unequal mirror drains
+   The 16-sample conveyor_dc run at slow reached 0.900 nA (sample 13) against 0.8 nA, with 0.319 nA nominal. The input stacks' drain (X) sat at 0.204 V and the output stack's drain (OC) at 0.273 V (operating point of the conveyor_dc deck at slow), because X was set by the follower's shift and OC by the output cascode, two devices of opposite type. The input stacks left saturation and the follower loop lost most of its gain. Eight copies of the output cascode (W 2 um, L 2 um) now sit between the input stacks and the follower's gate, so both stacks see the same drain. The follower is W 40 um, L 0.35 um for a smaller shift, which keeps the input copies saturated at slow (0.13 V across them at -100 nA, same deck). conveyor_dc now reads X - OC of -3.6, -4.3 and -2.8 mV and 0.030, 0.027 and 0.030 nA nominal at tt, slow and fast, and the 16-sample worst is 0.738, 0.651 and 0.775 nA. Adding devices changes the die that each seed draws, so sample numbers cannot be compared across versions of the cell.
+
+Electrode DC following the corner
+   SNS - VCOM read +0.58, +2.56 and -1.44 mV at tt, slow and fast (operating point of the conveyor_dc deck). The boost amplifier had about 43 dB of gain (gm over gds at tt), and its output G moves from 0.23 V at slow to 0.70 V at fast while the load's diode side stays near 0.53 V. The amplifier is now telescopic. PMOS cascodes gated from VCOM hold the pair's drains about 0.2 V below its source, and lvt NMOS cascodes gated from the load's diode hold both load drains near 0.15 V, so neither pair nor load sees the output swing. The common-gate device is now W 8 um, L 0.5 um, which lifts G to 0.35 V at slow and leaves 0.19 V across the output cascode at +100 nA. sns_offset_mv in conveyor_dc is now -0.03, +0.11 and -0.21 mV at tt, slow and fast, and the regulation loop keeps 52.7 to 63.4 deg (conveyor_ac) with no added current.
+
 Integrator
 ----------
 
@@ -83,6 +89,9 @@ Two co-simulations in one deck
 
 Loops closed inside the cells
    The feedback loops of the buffers, the conveyor and the integrator close inside their cells, where a deck cannot break them. The loop-gain benches call a script that rewrites the cell netlist of the run, adds a series and a shunt probe at the break, and runs Tian's two-injection method on the rewritten deck. The script names schematic devices, so it must follow the layout when a cell is extracted.
+
+Conveyor loops opened by device name
+   conveyor_ac opened both conveyor loops by rewriting XMPG, XMPF and XMPFB in the netlist that signoff writes, which an extraction renames, and printed the follower's 49.1 deg as the regulation loop's margin (fast). The amplifier output (G), the common-gate gate (GC), the follower output (FO) and the mirror gate line (VG) are now ports, every instance joins G to GC and FO to VG with one net, and conveyor_ac places the probes between the ports. On the previous conveyor the port probes gave the same margins as the rewritten netlist (50.63 and 49.09 deg, conveyor_ac at fast).
 
 Noise bench read 455 pA
    The first DC path across the integrator capacitor was 10 Gohm, and the conveyor's residual across it saturated the integrator. A 100 Mohm path marked noiseless fixed it; its pole cancels when the output noise is referred to the input current.

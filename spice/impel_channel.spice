@@ -9,7 +9,7 @@ xdac VDD VSS VREFP VREFN
 + SEL[16] SEL[15] SEL[14] SEL[13] SEL[12] SEL[11] SEL[10] SEL[9] SEL[8] SEL[7] SEL[6] SEL[5] SEL[4] SEL[3] SEL[2] SEL[1] SEL[0]
 + ib_refa ib_refb ib_out DRV dac
 
-xconveyor VDD VSS VCOM SNS sum ib_cnv conveyor
+xconveyor VDD VSS VCOM SNS sum ib_cnv cnv_gate cnv_gate cnv_mirror cnv_mirror conveyor
 
 xintegrator VDD VSS VCOM sum vint INT_RST BAND_EN[2] BAND_EN[1] BAND_EN[0] ib_int integrator
 

@@ -10,6 +10,10 @@ C {ipin.sym} -600 80 0 0 {name=p2 lab=VCOM}
 C {iopin.sym} -600 120 0 0 {name=p3 lab=SNS}
 C {iopin.sym} -600 160 0 0 {name=p4 lab=IOUT}
 C {iopin.sym} -600 200 0 0 {name=p5 lab=IB}
+C {iopin.sym} -600 240 0 0 {name=p6 lab=G}
+C {iopin.sym} -600 280 0 0 {name=p7 lab=GC}
+C {iopin.sym} -600 320 0 0 {name=p8 lab=FO}
+C {iopin.sym} -600 360 0 0 {name=p9 lab=VG}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPB
 L=4
 W=2
@@ -366,7 +370,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 540 930 0 1 {name=l115 lab=AT}
-C {lab_pin.sym} 540 990 0 1 {name=l116 lab=AD}
+C {lab_pin.sym} 540 990 0 1 {name=l116 lab=AP1}
 C {lab_pin.sym} 500 960 0 0 {name=l117 lab=VCOM}
 C {lab_pin.sym} 540 960 0 1 {name=l118 lab=AT}
 T {lvt pair, area for 1 mv offset} 580 900 0 0 0.2 0.2 {}
@@ -384,7 +388,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1060 930 0 1 {name=l121 lab=AT}
-C {lab_pin.sym} 1060 990 0 1 {name=l122 lab=G}
+C {lab_pin.sym} 1060 990 0 1 {name=l122 lab=AP2}
 C {lab_pin.sym} 1020 960 0 0 {name=l123 lab=SNS}
 C {lab_pin.sym} 1060 960 0 1 {name=l124 lab=AT}
 T {lvt pair, area for 1 mv offset} 1100 900 0 0 0.2 0.2 {}
@@ -401,7 +405,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1580 930 0 1 {name=l127 lab=AD}
+C {lab_pin.sym} 1580 930 0 1 {name=l127 lab=AN1}
 C {lab_pin.sym} 1580 990 0 1 {name=l128 lab=VSS}
 C {lab_pin.sym} 1540 960 0 0 {name=l129 lab=AD}
 C {lab_pin.sym} 1580 960 0 1 {name=l130 lab=VSS}
@@ -419,7 +423,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2100 930 0 1 {name=l133 lab=G}
+C {lab_pin.sym} 2100 930 0 1 {name=l133 lab=AN2}
 C {lab_pin.sym} 2100 990 0 1 {name=l134 lab=VSS}
 C {lab_pin.sym} 2060 960 0 0 {name=l135 lab=AD}
 C {lab_pin.sym} 2100 960 0 1 {name=l136 lab=VSS}
@@ -513,8 +517,8 @@ C {lab_pin.sym} 1040 1570 0 1 {name=l183 lab=SNS}
 C {lab_pin.sym} 1040 1630 0 1 {name=l184 lab=VSS}
 T {sets the sns pole on a resistive source} 1080 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1600 0 0 {name=MPG
-L=1
-W=2
+L=0.5
+W=8
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -526,10 +530,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1580 1570 0 1 {name=l187 lab=SNS}
-C {lab_pin.sym} 1580 1630 0 1 {name=l188 lab=X}
-C {lab_pin.sym} 1540 1600 0 0 {name=l189 lab=G}
+C {lab_pin.sym} 1580 1630 0 1 {name=l188 lab=XF}
+C {lab_pin.sym} 1540 1600 0 0 {name=l189 lab=GC}
 C {lab_pin.sym} 1580 1600 0 1 {name=l190 lab=SNS}
-T {lvt, well on sns for headroom at slow} 1620 1540 0 0 0.2 0.2 {}
+T {lvt, well on sns, wide to lift g at slow} 1620 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 1600 0 0 {name=MNM0[7:0]
 L=18
 W=0.42
@@ -639,8 +643,8 @@ C {lab_pin.sym} 1540 1920 0 0 {name=l225 lab=VG}
 C {lab_pin.sym} 1580 1920 0 1 {name=l226 lab=VSS}
 T {output unit, strong inversion for noise} 1620 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 1920 0 0 {name=MNOC
-L=0.5
-W=8
+L=2
+W=2
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -655,10 +659,10 @@ C {lab_pin.sym} 2100 1890 0 1 {name=l229 lab=IOUT}
 C {lab_pin.sym} 2100 1950 0 1 {name=l230 lab=OC}
 C {lab_pin.sym} 2060 1920 0 0 {name=l231 lab=VG}
 C {lab_pin.sym} 2100 1920 0 1 {name=l232 lab=VSS}
-T {cascode, holds the output unit drain near x} 2140 1860 0 0 0.2 0.2 {}
+T {cascode, vgs above the follower shift at slow} 2140 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 1920 0 0 {name=MPF
-L=0.5
-W=10
+L=0.35
+W=40
 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -669,11 +673,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 1890 0 1 {name=l235 lab=VG}
+C {lab_pin.sym} 2620 1890 0 1 {name=l235 lab=FO}
 C {lab_pin.sym} 2620 1950 0 1 {name=l236 lab=VSS}
-C {lab_pin.sym} 2580 1920 0 0 {name=l237 lab=X}
-C {lab_pin.sym} 2620 1920 0 1 {name=l238 lab=VG}
-T {follower, level shift up to the gates} 2660 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2580 1920 0 0 {name=l237 lab=XF}
+C {lab_pin.sym} 2620 1920 0 1 {name=l238 lab=FO}
+T {follower, short and wide for a small shift} 2660 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2240 0 0 {name=MPFB
 L=4
 W=16
@@ -688,12 +692,12 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 20 2210 0 1 {name=l241 lab=VDD}
-C {lab_pin.sym} 20 2270 0 1 {name=l242 lab=VG}
+C {lab_pin.sym} 20 2270 0 1 {name=l242 lab=FO}
 C {lab_pin.sym} -20 2240 0 0 {name=l243 lab=IB}
 C {lab_pin.sym} 20 2240 0 1 {name=l244 lab=VDD}
 T {follower bias, 800 na} 60 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 2240 0 0 {name=CX model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 520 2210 0 1 {name=l247 lab=X}
+C {lab_pin.sym} 520 2210 0 1 {name=l247 lab=XF}
 C {lab_pin.sym} 520 2270 0 1 {name=l248 lab=VSS}
 T {sets the follower loop crossover} 560 2180 0 0 0.2 0.2 {}
 C {capa.sym} 1040 2240 0 0 {name=CWsns m=1 value=5f footprint=1206 device="ceramic capacitor"}
@@ -701,7 +705,7 @@ C {lab_pin.sym} 1040 2210 0 1 {name=l251 lab=SNS}
 C {lab_pin.sym} 1040 2270 0 1 {name=l252 lab=VSS}
 T {wire load estimate} 1080 2180 0 0 0.2 0.2 {}
 C {capa.sym} 1560 2240 0 0 {name=CWx m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 2210 0 1 {name=l255 lab=X}
+C {lab_pin.sym} 1560 2210 0 1 {name=l255 lab=XF}
 C {lab_pin.sym} 1560 2270 0 1 {name=l256 lab=VSS}
 T {wire load estimate} 1600 2180 0 0 0.2 0.2 {}
 C {capa.sym} 2080 2240 0 0 {name=CWg m=1 value=2f footprint=1206 device="ceramic capacitor"}
@@ -716,3 +720,93 @@ C {capa.sym} 0 2560 0 0 {name=CWiout m=1 value=5f footprint=1206 device="ceramic
 C {lab_pin.sym} 0 2530 0 1 {name=l267 lab=IOUT}
 C {lab_pin.sym} 0 2590 0 1 {name=l268 lab=VSS}
 T {wire load estimate} 40 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 2560 0 0 {name=MPC1
+L=0.5
+W=16
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 540 2530 0 1 {name=l300 lab=AP1}
+C {lab_pin.sym} 540 2590 0 1 {name=l301 lab=AD}
+C {lab_pin.sym} 500 2560 0 0 {name=l302 lab=VCOM}
+C {lab_pin.sym} 540 2560 0 1 {name=l303 lab=AT}
+T {gate on vcom, about 0.2 v across the pair} 560 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 2560 0 0 {name=MPC2
+L=0.5
+W=16
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1060 2530 0 1 {name=l304 lab=AP2}
+C {lab_pin.sym} 1060 2590 0 1 {name=l305 lab=G}
+C {lab_pin.sym} 1020 2560 0 0 {name=l306 lab=VCOM}
+C {lab_pin.sym} 1060 2560 0 1 {name=l307 lab=AT}
+T {gate on vcom, about 0.2 v across the pair} 1080 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 2560 0 0 {name=MNC1
+L=0.5
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 2530 0 1 {name=l308 lab=AD}
+C {lab_pin.sym} 1580 2590 0 1 {name=l309 lab=AN1}
+C {lab_pin.sym} 1540 2560 0 0 {name=l310 lab=AD}
+C {lab_pin.sym} 1580 2560 0 1 {name=l311 lab=VSS}
+T {wide lvt on the diode line, load drains near 0.15 v} 1600 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 2560 0 0 {name=MNC2
+L=0.5
+W=10
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 2530 0 1 {name=l312 lab=G}
+C {lab_pin.sym} 2100 2590 0 1 {name=l313 lab=AN2}
+C {lab_pin.sym} 2060 2560 0 0 {name=l314 lab=AD}
+C {lab_pin.sym} 2100 2560 0 1 {name=l315 lab=VSS}
+T {wide lvt on the diode line, load drains near 0.15 v} 2120 2500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 2560 0 0 {name=MNIC[7:0]
+L=2
+W=2
+nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 2530 0 1 {name=l316 lab=XF}
+C {lab_pin.sym} 2620 2590 0 1 {name=l317 lab=X}
+C {lab_pin.sym} 2580 2560 0 0 {name=l318 lab=VG}
+C {lab_pin.sym} 2620 2560 0 1 {name=l319 lab=VSS}
+T {copies of the output cascode, x tracks oc} 2640 2500 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -120 -20 120 -20 {}
-L 4 -120 140 120 140 {}
-L 4 -120 -20 -120 140 {}
-L 4 120 -20 120 140 {}
+L 4 -120 220 120 220 {}
+L 4 -120 -20 -120 220 {}
+L 4 120 -20 120 220 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
 T {@name} 130 -40 0 0 0.2 0.2 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=VDD dir=inout}
@@ -31,3 +31,15 @@ T {IOUT} -115 74 0 0 0.2 0.2 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=IB dir=inout}
 L 4 -140 100 -120 100 {}
 T {IB} -115 94 0 0 0.2 0.2 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=G dir=inout}
+L 4 -140 120 -120 120 {}
+T {G} -115 114 0 0 0.2 0.2 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=GC dir=inout}
+L 4 -140 140 -120 140 {}
+T {GC} -115 134 0 0 0.2 0.2 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=FO dir=inout}
+L 4 -140 160 -120 160 {}
+T {FO} -115 154 0 0 0.2 0.2 {}
+B 5 -142.5 177.5 -137.5 182.5 {name=VG dir=inout}
+L 4 -140 180 -120 180 {}
+T {VG} -115 174 0 0 0.2 0.2 {}
