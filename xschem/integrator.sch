@@ -196,14 +196,14 @@ C {lab_pin.sym} 1580 320 0 1 {name=l58 lab=VDD}
 T {weak inversion for gm, second pole} 1620 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2080 320 0 0 {name=RC
 W=0.35
-L=53
+L=80
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2080 290 0 1 {name=l61 lab=D2}
 C {lab_pin.sym} 2080 350 0 1 {name=l62 lab=CZ}
 C {lab_pin.sym} 2060 320 0 0 {name=l63 lab=VSS}
-T {nulling resistor, zero to the left} 2120 260 0 0 0.2 0.2 {}
+T {nulling resistor, zero to the left; L 53 left 43 deg with slow transistors and low-corner poly and MIM} 2120 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 320 0 0 {name=CC model=cap_mim_m3_1 W=38.7 L=38.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 290 0 1 {name=l66 lab=CZ}
 C {lab_pin.sym} 2600 350 0 1 {name=l67 lab=OUT}
