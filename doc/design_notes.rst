@@ -96,6 +96,9 @@ Op-amp margin near zero
 Supply current over budget
    The copy that feeds the NMOS bias diode runs at a higher drain voltage than the diode, and DIBL raised the block's current to 2.8 uA. The tail and sink ratios were trimmed to 2.39 uA at tt.
 
+Margin at slow transistors with low-corner passives
+   The crossing runs (``make crossings`` on commit 55ece1b) gave 43.3 and 43.2 deg of integrator margin with ss devices and low-corner poly and MIM, at 70 C and at 0 C, although every locked corner kept 50.8 deg or more. The slow second stage and the short low-corner nulling resistor let the zero fall behind the second pole. The nulling resistor is now L 80 um instead of 53 um, which gave 58.2 deg there and kept the case as a row in ``signoff/crossings.toml``.
+
 Benches
 -------
 
