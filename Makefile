@@ -36,7 +36,7 @@ LAYOUT := build/layout/dac_refbuf.gds build/layout/dac_core.gds
 layout: $(LAYOUT)
 
 # magic reports a script error and still exits 0, so the target is removed first and checked after
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	$(MAGIC) $< </dev/null >$(basename $@).log 2>&1
