@@ -23,27 +23,29 @@ IMPEL is a filterless impedance-spectroscopy channel in SKY130 for a contact-len
 
 ## Results
 
-The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 3ab1adf on 2026-12-22. Every figure comes from the schematic netlists; no block is drawn yet. The run took 845 s on 8 cores. Rows marked "not measured" belong to parts that are not built yet and are listed in `signoff/pending`.
+The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 9535d66 on 2026-12-23. The whole of `.ci/run` took 1323 s on 8 cores, of which the channel bench took 18 to 19 minutes a corner under the parallel load. Rows marked "not measured" belong to parts that are not built yet and are listed in `signoff/pending`.
+
+Every row simulates the C-only extraction of the drawn reference buffers and DAC core. The other blocks are still simulated from their schematics with estimated wire loads, so signoff marks those rows "met on the schematic". The reference buffers' row involves only the drawn leaf and reads "met". The noise row is the .noise estimate of the specification, with the DAC core extracted and every other block on its schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Magnitude error at 2.4 kHz, typical corner | at most 3 | 0.52959 | % | tt | 0.52959 | 0.52959 | met on the schematic |
-| Phase error at 2.4 kHz, typical corner | at most 3 | 0.77247 | deg | tt | 0.77247 | 0.77247 | met on the schematic |
-| Magnitude error at 2.4 kHz, every corner | at most 5 | 0.97906 | % | slow | 0.32582 | 0.97906 | met on the schematic |
-| Phase error at 2.4 kHz, every corner | at most 5 | 0.77247 | deg | tt | 0.49733 | 0.77247 | met on the schematic |
-| Magnitude error at 2.4 kHz, every corner (stretch) | at most 2 | 0.97906 | % | slow | 0.32582 | 0.97906 | met on the schematic (stretch) |
-| Worst of harmonics 2 to 7 across the electrodes | at most -40 | -45.33 | dBc | slow | -48.59 | -45.33 | met on the schematic |
-| Worst of harmonics 2 to 7 across the electrodes, mismatch run | at most -40 | -46.31 | dBc | tt sample 6 | -48.32 | -46.31 | met on the schematic |
-| DC across the electrodes, mismatch run | at most 10 | 5.381 | mV | tt sample 9 | 0.3459 | 5.381 | met on the schematic |
-| Input-referred current noise, 100 Hz to 10 kHz | at most 200 | 135.39 | pA | slow temp=70 | 135.39 | 135.39 | met on the schematic |
-| Mean supply current over a measurement | at most 20 | 8.203 | uA | tt | 8.203 | 8.203 | met on the schematic |
-| Mean supply current over a measurement (stretch) | at most 10 | 8.203 | uA | tt | 8.203 | 8.203 | met on the schematic (stretch) |
-| Integrator output range about Vcom, each side | at least 0.5 | 0.76607 | V | slow | 0.76607 | 0.89972 | met on the schematic |
+| Magnitude error at 2.4 kHz, typical corner | at most 3 | 0.69233 | % | tt | 0.69233 | 0.69233 | met on the schematic |
+| Phase error at 2.4 kHz, typical corner | at most 3 | 0.76435 | deg | tt | 0.76435 | 0.76435 | met on the schematic |
+| Magnitude error at 2.4 kHz, every corner | at most 5 | 0.77848 | % | fast | 0.57288 | 0.77848 | met on the schematic |
+| Phase error at 2.4 kHz, every corner | at most 5 | 0.95156 | deg | slow | 0.68212 | 0.95156 | met on the schematic |
+| Magnitude error at 2.4 kHz, every corner (stretch) | at most 2 | 0.77848 | % | fast | 0.57288 | 0.77848 | met on the schematic (stretch) |
+| Worst of harmonics 2 to 7 across the electrodes | at most -40 | -52.74 | dBc | fast | -52.89 | -52.74 | met on the schematic |
+| Worst of harmonics 2 to 7 across the electrodes, mismatch run | at most -40 | -51.89 | dBc | tt sample 7 | -54.08 | -51.89 | met on the schematic |
+| DC across the electrodes, mismatch run | at most 10 | 5.95 | mV | tt sample 6 | 0.1201 | 5.95 | met on the schematic |
+| Input-referred current noise, 100 Hz to 10 kHz | at most 200 | 133.43 | pA | slow temp=70 | 133.43 | 133.43 | met on the schematic |
+| Mean supply current over a measurement | at most 20 | 7.4386 | uA | tt | 7.4386 | 7.4386 | met on the schematic |
+| Mean supply current over a measurement (stretch) | at most 10 | 7.4386 | uA | tt | 7.4386 | 7.4386 | met on the schematic (stretch) |
+| Integrator output range about Vcom, each side | at least 0.5 | 0.7661 | V | slow | 0.7661 | 0.8997 | met on the schematic |
 | Least integrator swing of any band at its top frequency, on the model | at least 0.1 |  | V |  |  |  | not measured |
-| Phase margin of the DAC reference buffers | at least 45 | 54.281 | deg | fast | 54.281 | 60.263 | met on the schematic |
-| Phase margin of the DAC output buffer on the electrode | at least 45 | 57.41 | deg | fast | 57.41 | 64.309 | met on the schematic |
-| Phase margin of the conveyor's regulation loop | at least 45 | 49.088 | deg | fast | 49.088 | 58.353 | met on the schematic |
-| Phase margin of the integrator op-amp, reset and integrating | at least 45 | 50.769 | deg | tt | 50.769 | 56.711 | met on the schematic |
+| Phase margin of the DAC reference buffers | at least 45 | 55.203 | deg | fast | 55.203 | 62.739 | met |
+| Phase margin of the DAC output buffer on the electrode | at least 45 | 54.753 | deg | fast | 54.753 | 64.899 | met on the schematic |
+| Phase margin of the conveyor's regulation loop | at least 45 | 52.683 | deg | fast | 52.683 | 63.416 | met on the schematic |
+| Phase margin of the integrator op-amp, reset and integrating | at least 45 | 64.9 | deg | fast | 64.9 | 78.236 | met on the schematic |
 | Magnitude error over 100 Hz to 2.4 kHz, on the model | at most 5 |  | % |  |  |  | not measured |
 | Phase error over 100 Hz to 2.4 kHz, on the model | at most 5 |  | deg |  |  |  | not measured |
 | Recovered magnitude, model against transistors at 2.4 kHz | at most 2 |  | % |  |  |  | not measured |
@@ -52,13 +54,45 @@ The table below is signoff's own specification table (`build/signoff/impel/spec/
 | Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Detailed-routing violations of the sequencer | at most 0 |  | count |  |  |  | not measured |
-| Conveyor residual output current, mismatch run | at most 0.8 | 0.6548 | nA | tt sample 4 | 0.0067762 | 0.6548 | met on the schematic |
-| Receive-path lag at 2.4 kHz | at most 0.5 | 0.43389 | deg | slow | 0.33444 | 0.43389 | met on the schematic |
-| Phase margin of the conveyor's mirror and follower loop, least and most signal current | at least 45 | 49.088 | deg | fast | 49.088 | 58.353 | met on the schematic |
-| Worst departure of the four dither thresholds from quarter-LSB steps | at most 0.1 | 0.058059 | LSB | fast | 0.017624 | 0.058059 | met on the schematic |
-| Recovered phase of the reference resistor, which must read 0 deg | at most 5 | 0.46281 | deg | tt | 0.33294 | 0.46281 | met on the schematic |
+| Conveyor residual output current, mismatch run at every corner | at most 0.8 | 0.77462 | nA | fast sample 13 | 0.024707 | 0.77462 | met on the schematic |
+| Worst of harmonics 2 to 7 across the electrodes, mismatch run at slow and fast | at most -40 | -51.81 | dBc | fast sample 7 | -54.13 | -51.81 | met on the schematic |
+| DC across the electrodes, mismatch run at slow and fast | at most 10 | 6.58 | mV | fast sample 6 | 0.2143 | 6.58 | met on the schematic |
+| Receive-path lag at 2.4 kHz | at most 0.5 | 0.35886 | deg | slow | 0.28973 | 0.35886 | met on the schematic |
+| Phase margin of the conveyor's mirror and follower loop, least and most signal current | at least 45 | 58.373 | deg | fast | 58.373 | 64.482 | met on the schematic |
+| Worst departure of the four dither thresholds from quarter-LSB steps | at most 0.1 | 0.044842 | LSB | fast | 0.014985 | 0.044842 | met on the schematic |
+| Recovered phase of the reference resistor, which must read 0 deg | at most 5 | 0.55426 | deg | slow | 0.40857 | 0.55426 | met on the schematic |
+| StrongARM comparator offset, mismatch run at every corner | at most 2 | 1.6002 | mV | fast sample 13 | 2.6048e-05 | 1.6002 | met on the schematic |
+| Comparator threshold rising against falling, mismatch run at every corner | at most 0.1 | 0.044592 | LSB | slow sample 1 | 0.0016391 | 0.044592 | met on the schematic |
+| Comparator decision time at a quarter LSB past its threshold, mismatch run at every corner | at most 300 | 74.411 | ns | slow sample 6 | 30.33 | 74.411 | met on the schematic |
 
-In the same run, at the typical corner, the channel recovered the bench sensor as 0.3938 uS at 49.57 deg against its analytic 0.3917 uS at 50.34 deg, and the supply current counts the analog blocks only, because the co-simulated sequencer draws no current.
+In the same run, at the typical corner, the channel recovered the bench sensor as 0.3944 uS at 49.58 deg against its analytic 0.3917 uS at 50.34 deg. The supply current counts the analog blocks and the bench references only, because the co-simulated sequencer draws no current. Its split at tt in that run was:
+
+| Block | uA |
+|---|---|
+| DAC (string 1, core, output buffer) | 2.655 |
+| Conveyor | 1.465 |
+| Integrator | 2.351 |
+| SAR ADC | 0.038 |
+| Bias (fed from IBIAS) | 0.000 |
+| Bench references (VCOM, VREFP, VREFN, IBIAS) | 0.929 |
+| Total | 7.439 |
+
+### Drawn blocks
+
+The reference buffer and the DAC core are drawn by Magic scripts on the kit's device generators (`layout/`). Each reference buffer's input pair is split into common-centroid quarters (ABBA over BAAB, with dummies), and string 2 is 200 equal res_high_po units with two dummies at each end. In the same clean-clone run, `signoff/dac_refbuf.toml` and `signoff/dac_core.toml` ended SIGNOFF PASS, with no DRC error in KLayout's or Magic's rules and an LVS match in netgen. Both planted faults of the core were caught: an input-pair quarter wired to the wrong side, refused by LVS, and a string unit drawn at the wrong width, caught by the level row.
+
+| Configuration | Row | Worst | Limit |
+|---|---|---|---|
+| `dac_refbuf` | phase margin, loop opened at FB, extracted | 55.2 deg (fast) | at least 45 deg |
+| `dac_core` | tap levels against their designed ratios, end-to-end line removed, 16 samples at each corner | 0.288 mV (slow sample 12) | at most 0.89 mV |
+
+Areas are 14534 um2 for the reference buffer and 57107 um2 for the core.
+
+![DAC core](doc/dac_core.png)
+
+### Crossings
+
+The shortest bench of each block was also run at the crossings of the process, supply, temperature and passive ranges (`make crossings`, outside CI). The results are in `doc/crossings.rst`. The one case that missed there, the integrator's margin with slow transistors and low-corner passives, was mended and is kept as a row in `signoff/crossings.toml`.
 
 ## Use
 
@@ -70,7 +104,11 @@ Build everything and run the tests and the sign-off:
 
     make test
 
-`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the DAC core with Magic, runs the extraction tests with pytest and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, with xschem, Magic, netgen, ngspice 45 (with d_cosim and Icarus' libvvp) and Icarus Verilog on the path, and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which holds every figure not met yet and every part not built yet.
+`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the DAC core with Magic, runs the extraction tests with pytest and then `signoff run` on each configuration in `signoff/`. The project needs the `signoff` command, with xschem, Magic, netgen, KLayout, ngspice 45 (with d_cosim and Icarus' libvvp) and Icarus Verilog on the path, and the SKY130 PDK under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which holds every figure not met yet and every part not built yet.
+
+Run the shortest bench of each block at the crossings of the ranges, outside CI:
+
+    make crossings
 
 ## Tree
 
@@ -80,8 +118,9 @@ Build everything and run the tests and the sign-off:
 | `spice/` | levels above the leaves: `dac`, `sar_adc`, `impel_channel` |
 | `benches/` | ngspice benches, named as in `signoff/impel.toml` |
 | `rtl/` | sequencer and its co-simulation wrapper |
-| `layout/` | Magic scripts that draw the reference buffer and the DAC core, and the script for the core's picture |
+| `layout/` | Magic scripts that draw the reference buffer and the DAC core, their shared drawing primitives, and the script for the core's picture |
+| `crossings/` | the configuration that `make crossings` runs at the crossings of the ranges |
 | `impel/` | extraction of admittance from the code stream, bench post-processing |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | configurations (the channel, the drawn reference buffer and the drawn core), the locked limits and the open items |
-| `doc/` | design review table, design notes and a picture of the drawn core |
+| `signoff/` | configurations (the channel, the drawn reference buffer, the drawn core and the crossing rows), the locked limits and the open items |
+| `doc/` | design review table, design notes, crossing results and a picture of the drawn core |
