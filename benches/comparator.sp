@@ -4,6 +4,8 @@ StrongARM comparator threshold, hysteresis and decision time at a quarter LSB
 .param triangle=1 centre=0 overdrive=0
 .param period=1.6276u
 .param lsb={1.2/256}
+.csparam period={period}
+.csparam lsb={lsb}
 
 vdd vdd 0 {vdd}
 vcm vcm_src 0 {vdd/2}
@@ -27,7 +29,8 @@ cload out 0 10f
 
 .control
 save vdd inp inn clk out
-tran 2n 260.416u
+let stop = 160 * period
+tran 2n $&stop
 let half = v(vdd)[0] / 2
 let difference = v(inp) - v(inn)
 meas tran t_up when v(out)=$&half cross=1 from=5u
@@ -35,10 +38,11 @@ meas tran t_down when v(out)=$&half cross=2 from=5u
 
 * Inputs are read just before the clock edges of the deciding cycle and the one before it,
 * clear of the kickback, and the threshold is taken midway between the two.
-let edge_up = 0.8138e-6 + 1.6276e-6 * floor((t_up - 0.8138e-6) / 1.6276e-6) - 5e-9
-let edge_down = 0.8138e-6 + 1.6276e-6 * floor((t_down - 0.8138e-6) / 1.6276e-6) - 5e-9
-let before_up = edge_up - 1.6276e-6
-let before_down = edge_down - 1.6276e-6
+let first_edge = period / 2
+let edge_up = first_edge + period * floor((t_up - first_edge) / period) - 5e-9
+let edge_down = first_edge + period * floor((t_down - first_edge) / period) - 5e-9
+let before_up = edge_up - period
+let before_down = edge_down - period
 meas tran decided_up find difference at=$&edge_up
 meas tran decided_down find difference at=$&edge_down
 meas tran undecided_up find difference at=$&before_up
@@ -51,14 +55,16 @@ let hysteresis_mv = abs(threshold_up - threshold_down) * 1e3
 let centre_v = threshold
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&hysteresis_mv"
-let hysteresis_lsb = hysteresis_mv / 4.6875
+let hysteresis_lsb = hysteresis_mv / (lsb * 1e3)
 echo "hysteresis_lsb = $&hysteresis_lsb"
 
 alterparam triangle=0
 alterparam centre=$&centre_v
-alterparam overdrive=1.171875e-3
+let quarter = lsb / 4
+alterparam overdrive=$&quarter
 reset
-tran 1n 9.7656u
+let stop = 6 * period
+tran 1n $&stop
 let half = v(vdd)[0] / 2
 meas tran t_clock_a when v(clk)=$&half rise=3
 meas tran t_clock_b when v(clk)=$&half rise=5
