@@ -8,9 +8,11 @@ module sequencer_monitor
   parameter NAME = "sequencer"
 ) (
   input logic        CLK,
+  input logic        CLK_SEL,
   input logic        RST_N,
   input logic        START,
   input logic [1:0]  BAND,
+  input logic [4:0]  DIV,
   input real         vin,
   input logic [16:0] SEL,
   input logic        INT_RST,
@@ -40,6 +42,10 @@ module sequencer_monitor
   integer measurements = 0, codes = 0;
   integer lowest_code = 256, highest_code = -1;
   logic [3:0] bands_seen = 4'b0000;
+
+  // count reports and step lengths, read by the bench
+  integer counts = 0, count = -1, steps_timed = 0;
+  logic [31:0] divisions_seen = '0;
 
   real vcom, lsb, offset;
   real dither_step [2];
@@ -122,24 +128,35 @@ module sequencer_monitor
     end
   end
 
-  // step 0 starts one clock after the rising edge that first sees START high
-  logic measuring = 1'b0, start_pending = 1'b0, start_last = 1'b0;
-  logic done_expected = 1'b0;
+  // Step 0 starts two clocks after the rising edge that first sees START high. Each later state
+  // lasts DIV + 1 clocks (a division), and the checks below count divisions in cycle.
+  logic measuring = 1'b0, start_seen = 1'b0, start_pending = 1'b0, start_last = 1'b0;
+  logic done_expected = 1'b0, oscillator = 1'b0;
   int   cycle = 0, released = 0, dvalid_count = 0, dvalid_cycle = 0;
   int   int_rst_fall = -1;
+  int   clocks = 0, division = 1, count_words = 0, count_low = 0;
 
   always @(posedge CLK) begin : start_sampling
-    if (measuring) cycle++;
+    clocks++;
+    if (clocks % division == 0 && measuring) cycle++;
     if (start_pending) begin
       start_pending = 1'b0;
       measuring     = 1'b1;
       cycle         = 0;
+      clocks        = 0;
+      division      = DIV + 1;
+      oscillator    = CLK_SEL;
       dvalid_count  = 0;
+      count_words   = 0;
       int_rst_fall  = -1;
       done_expected = 1'b0;
+      if (!$isunknown(DIV)) divisions_seen[DIV] = 1'b1;
     end
-    if (RST_N === 1'b1 && released >= 2 && START === 1'b1 && !start_last && !measuring)
-      start_pending = 1'b1;
+    start_pending = start_seen;
+    start_seen    = 1'b0;
+    if (RST_N === 1'b1 && released >= 2 && START === 1'b1 && !start_last && !measuring
+        && !start_pending)
+      start_seen = 1'b1;
     start_last = RST_N === 1'b1 && released >= 2 && START === 1'b1;
     released   = RST_N === 1'b1 ? released + 1 : 0;
   end
@@ -155,7 +172,9 @@ module sequencer_monitor
   // asynchronous reset parks the channel at once
   always @(negedge RST_N) if ($time > 0) begin : reset_assert
     measuring     = 1'b0;
+    start_seen    = 1'b0;
     start_pending = 1'b0;
+    division      = 1;
     converting    = 1'b0;
     done_expected = 1'b0;
     #1;
@@ -168,18 +187,50 @@ module sequencer_monitor
   logic last_track = 1'b1, last_int_rst = 1'b1, last_cmp_clk = 1'b0;
   logic last_dvalid = 1'b0, last_done = 1'b0;
 
-  // read on the falling clock, so that each reading is the state after the last rising edge
-  always @(negedge CLK) begin : output_checks
+  // outputs hold through a division, and every step lasts 16 divisions
+  logic [45:0] held;
+  logic [16:0] last_sel = PARKED;
+  int          sel_change = 0;
+
+  always @(negedge CLK) begin : division_checks
+    logic [45:0] outputs;
+    outputs = {SEL, INT_RST, BAND_EN, TRACK, B, D, CMP_CLK, DOUT, DVALID, QIDX, DONE};
+    if (clocks % division == 0)
+      held = outputs;
+    else if (outputs !== held) begin
+      checks++;
+      fail($sformatf("outputs changed at clock %0d of a division of %0d clocks",
+                     clocks % division, division));
+      held = outputs;
+    end
+
+    // the channel parks on the edge that raises the last DVALID, never on a step edge
+    if (measuring && SEL !== last_sel && clocks > 0 && DVALID !== 1'b1) begin
+      `CHECK(clocks - sel_change == STEP * division,
+             $sformatf("step of %0d clocks at DIV %0d, expected %0d",
+                       clocks - sel_change, division - 1, STEP * division))
+      steps_timed++;
+    end
+    if (measuring && (SEL !== last_sel || clocks == 0)) sel_change = clocks;
+    last_sel = SEL;
+  end
+
+  // read on the falling clock of the first clock of each division, so that each reading is the
+  // state after the last rising edge
+  always @(negedge CLK) if (clocks % division == 0) begin : output_checks
     int period, step, clock, window, index, code;
-    logic track_fell, track_rose, int_rst_fell, int_rst_rose, done_rose, running;
+    logic track_fell, track_rose, int_rst_fell, int_rst_rose, done_rose, running, count_word;
 
     period = cycle / PERIOD;
     step   = cycle % PERIOD / STEP;
     clock  = cycle % STEP;
 
-    // the channel parks on the edge that raises DONE
+    // the channel parks on the edge that raises the last sample's DVALID, which on CLK also
+    // raises DONE
     done_rose = DONE === 1'b1 && last_done !== 1'b1;
-    running   = measuring && !done_rose;
+    running   = measuring && !done_rose
+                && !(oscillator && dvalid_count + (converting && DVALID === 1'b1 && last_dvalid !== 1'b1)
+                     >= WINDOWS * SAMPLES);
 
     // band enables
     if (!$isunknown(BAND)) bands_seen[BAND] = 1'b1;
@@ -309,9 +360,32 @@ module sequencer_monitor
       conversion_clock++;
     end
 
+    // count words on the oscillator, after the last conversion
+    count_word = !converting && DVALID === 1'b1 && last_dvalid !== 1'b1 && oscillator
+                 && dvalid_count == WINDOWS * SAMPLES + count_words;
+    if (count_word) begin
+      `CHECK(TRACK === 1'b1, "count word before the last conversion ended")
+      `CHECK(QIDX === 3'(5 + count_words),
+             $sformatf("count word %0d with QIDX %0d, expected %0d", count_words, QIDX, 5 + count_words))
+      `CHECK(!$isunknown(DOUT), $sformatf("count word %0d is %b", count_words, DOUT))
+      if (count_words == 0)
+        count_low = DOUT;
+      else begin
+        count = 256 * DOUT + count_low;
+        counts++;
+      end
+      count_words++;
+      dvalid_count++;
+      dvalid_cycle = cycle;
+    end else if (!converting && DVALID === 1'b1 && last_dvalid !== 1'b1 && oscillator) begin
+      checks++;
+      fail($sformatf("DVALID outside a conversion with QIDX %0d, after %0d words", QIDX, dvalid_count));
+    end else if (!converting && DVALID === 1'b1 && oscillator)
+      `CHECK(1'b0, "DVALID of a count word high for more than one division")
+
     // tracking
     if (!converting && TRACK === 1'b1)
-      `CHECK(D === 2'b00 && CMP_CLK === 1'b0 && DVALID === 1'b0 && B === B_TRACK,
+      `CHECK(D === 2'b00 && CMP_CLK === 1'b0 && (DVALID === 1'b0 || oscillator) && B === B_TRACK,
              $sformatf("while tracking: D %b CMP_CLK %b DVALID %b B %h", D, CMP_CLK, DVALID, B))
     else if (!converting)
       `CHECK(1'b0, $sformatf("TRACK %b outside a conversion", TRACK))
@@ -319,8 +393,11 @@ module sequencer_monitor
     // done, once a measurement after the last DVALID, held until the next START
     if (done_rose) begin
       `CHECK(measuring, "DONE rose outside a measurement")
-      `CHECK(dvalid_count == WINDOWS * SAMPLES,
-             $sformatf("DONE rose after %0d DVALID pulses, expected %0d", dvalid_count, WINDOWS * SAMPLES))
+      `CHECK(dvalid_count == WINDOWS * SAMPLES + (oscillator ? 2 : 0),
+             $sformatf("DONE rose after %0d DVALID pulses, expected %0d",
+                       dvalid_count, WINDOWS * SAMPLES + (oscillator ? 2 : 0)))
+      if (oscillator)
+        `CHECK(count_words == 2, $sformatf("DONE rose after %0d count words, expected 2", count_words))
       `CHECK(cycle - dvalid_cycle <= 1, "DONE rose more than a clock after the last DVALID")
       if (measuring) measurements++;
       measuring     = 1'b0;

@@ -3,10 +3,14 @@
 module sequencer_reset_tb;
   localparam real HALF_PERIOD_NS = 406.901;
   localparam int  WIDTH = 46;
-  localparam int  CLOCK_LIMIT = 2000;
+  localparam real OSC_HALF_PERIOD_NS = 371.3;
+  localparam real REF_HALF_PERIOD_NS = 1e9 / 32768.0 / 2.0;
+  localparam int  CLOCK_LIMIT = 30000;
 
-  logic       clk = 1'b0, RST_N = 1'b1, START = 1'b0, CMP = 1'b0;
+  logic       clk = 1'b0, osc = 1'b0, REF = 1'b0, RST_N = 1'b1, START = 1'b0, CMP = 1'b0;
+  logic       CLK_SEL = 1'b0, clk_running = 1'b1;
   logic [1:0] BAND = 2'd1;
+  logic [4:0] DIV = 5'd0;
 
   logic [16:0] SEL;
   logic        INT_RST, TRACK, CMP_CLK, DVALID, DONE;
@@ -17,16 +21,22 @@ module sequencer_reset_tb;
   logic [WIDTH-1:0] unknown = '0;
   int samples = 0;
 
+  wire bench_clk = clk & clk_running;
+  wire clock = CLK_SEL ? osc : bench_clk;
+
   impel_sequencer sequencer (
-    .CLK(clk), .RST_N(RST_N), .START(START), .BAND(BAND), .CMP(CMP),
+    .CLK(bench_clk), .OSC(osc), .CLK_SEL(CLK_SEL), .RST_N(RST_N), .START(START), .BAND(BAND),
+    .DIV(DIV), .REF(REF), .CMP(CMP),
     .SEL(SEL), .INT_RST(INT_RST), .BAND_EN(BAND_EN), .TRACK(TRACK), .B(B), .D(D),
     .CMP_CLK(CMP_CLK), .DOUT(DOUT), .DVALID(DVALID), .QIDX(QIDX), .DONE(DONE)
   );
 
   always #(HALF_PERIOD_NS) clk = ~clk;
+  always #(OSC_HALF_PERIOD_NS) osc = ~osc;
+  always #(REF_HALF_PERIOD_NS) REF = ~REF;
 
   // known comparator decisions, alternating once a clock
-  always @(posedge clk) CMP <= ~CMP;
+  always @(posedge clock) CMP <= ~CMP;
 
   function automatic string output_name(int bit_index);
     if (bit_index >= 29) return $sformatf("SEL[%0d]", bit_index - 29);
@@ -59,14 +69,20 @@ module sequencer_reset_tb;
     #(HALF_PERIOD_NS / 3) RST_N = 1'b0;
     #1 sample;
     repeat (8) begin
-      @(negedge clk);
+      @(negedge clock);
       sample;
     end
     #(HALF_PERIOD_NS / 2) RST_N = 1'b1;
     repeat (8) begin
-      @(negedge clk);
+      @(negedge clock);
       sample;
     end
+  endtask
+
+  task automatic pulse_start;
+    START = 1'b1;
+    repeat (4) @(negedge clock);
+    START = 1'b0;
   endtask
 
   initial begin
@@ -75,11 +91,29 @@ module sequencer_reset_tb;
     reset_and_sample;
 
     // again in the middle of the first conversion
-    START = 1'b1;
-    repeat (4) @(negedge clk);
-    START = 1'b0;
+    pulse_start;
     @(negedge TRACK);
-    repeat (5) @(negedge clk);
+    repeat (5) @(negedge clock);
+    reset_and_sample;
+
+    // on the oscillator with CLK stopped, CLK_SEL moved in reset
+    #(HALF_PERIOD_NS / 3) RST_N = 1'b0;
+    #(HALF_PERIOD_NS) CLK_SEL = 1'b1;
+    clk_running = 1'b0;
+    DIV = 5'd2;
+    reset_and_sample;
+
+    // in the middle of a divided conversion
+    pulse_start;
+    @(negedge TRACK);
+    repeat (7) @(negedge clock);
+    reset_and_sample;
+
+    // between the two count words, then power-up with CLK_SEL already high
+    DIV = 5'd0;
+    pulse_start;
+    wait (DVALID === 1'b1 && QIDX === 3'd5);
+    @(negedge DVALID);
     reset_and_sample;
 
     $display("samples = %0d", samples);
@@ -88,7 +122,7 @@ module sequencer_reset_tb;
   end
 
   initial begin
-    repeat (CLOCK_LIMIT) @(posedge clk);
+    repeat (CLOCK_LIMIT) @(posedge clock);
     $fatal(1, "sequencer_reset_tb: time-out after %0d clocks", CLOCK_LIMIT);
   end
 endmodule

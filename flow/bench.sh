@@ -41,7 +41,7 @@ flow/run.sh "$out" >"$out/run.log" 2>&1 || { cat "$out/run.log" >&2; fail "flow 
 cat "$out/run.log" >&2
 
 # timing, one corner loaded at a time
-declare -A setup hold
+declare -A setup hold clock_slack
 for corner in slow fast; do
   IMPEL_CORNER_LIB=$(setting "${corner^^}_LIB_FILES")
   export IMPEL_CORNER_LIB
@@ -49,6 +49,11 @@ for corner in slow fast; do
     || fail "timing at the $corner corner failed, see $out/timing_$corner.log"
   setup[$corner]=$(figure setup_slack_ns "$out/timing_$corner.log")
   hold[$corner]=$(figure hold_slack_ns "$out/timing_$corner.log")
+  for side in setup hold; do
+    for clock in clk osc; do
+      clock_slack[$side,$clock,$corner]=$(figure "${side}_slack_${clock}_ns" "$out/timing_$corner.log")
+    done
+  done
 done
 
 # routing
@@ -61,36 +66,53 @@ violations=$(sed -n 's/.*DRT-0199\] *Number of violations = \([0-9]*\)\.$/\1/p' 
 listed=$(grep -c '^violation type' "$route_report" || true)
 [ "$listed" -eq "$violations" ] || fail "$route_log counts $violations violations, $route_report lists $listed"
 
-# switching activity from the final netlist over one measurement
+# switching activity from the final netlist over one measurement, on CLK and on OSC (with the count)
 simulation=$out/power
 mkdir -p "$simulation"
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$simulation/impel_sequencer_tb.vvp" \
   flow/impel_sequencer_tb.sv "$results/6_final.v" "$models/primitives.v" "$models/sky130_fd_sc_hd.v" \
   >"$simulation/compile.log" 2>&1 || { cat "$simulation/compile.log" >&2; fail "netlist did not compile"; }
-vvp -n "$simulation/impel_sequencer_tb.vvp" +vcd="$simulation/impel_sequencer.vcd" >"$simulation/simulation.log" 2>&1 \
-  || { cat "$simulation/simulation.log" >&2; fail "gate-level simulation failed"; }
-clocks=$(figure measurement_clocks "$simulation/simulation.log")
-conversions=$(figure conversions "$simulation/simulation.log")
 
 IMPEL_CORNER_LIB=$(setting IMPEL_TYPICAL_LIB)
 export IMPEL_CORNER_LIB
-export IMPEL_VCD=$simulation/impel_sequencer.vcd
-export IMPEL_POWER_JSON=$simulation/power.json
-rm -f "$IMPEL_POWER_JSON"
-openroad -no_init -threads 2 -exit flow/power.tcl >"$simulation/power.log" 2>&1 \
-  || fail "power analysis failed, see $simulation/power.log"
-grep -q '^unannotated *0$' "$simulation/power.log" || fail "pins left without activity, see $simulation/power.log"
+for mode in clk osc; do
+  select=0
+  IMPEL_IDLE_CLOCK=OSC
+  if [ "$mode" = osc ]; then
+    select=1
+    IMPEL_IDLE_CLOCK=CLK
+  fi
+  export IMPEL_IDLE_CLOCK
+  vvp -n "$simulation/impel_sequencer_tb.vvp" +clk_sel="$select" +vcd="$simulation/$mode.vcd" \
+    >"$simulation/simulation_$mode.log" 2>&1 \
+    || { cat "$simulation/simulation_$mode.log" >&2; fail "gate-level simulation on $mode failed"; }
+  export IMPEL_VCD=$simulation/$mode.vcd
+  export IMPEL_POWER_JSON=$simulation/power_$mode.json
+  rm -f "$IMPEL_POWER_JSON"
+  openroad -no_init -threads 2 -exit flow/power.tcl >"$simulation/power_$mode.log" 2>&1 \
+    || fail "power analysis on $mode failed, see $simulation/power_$mode.log"
+  grep -q '^unannotated *0$' "$simulation/power_$mode.log" \
+    || fail "pins left without activity on $mode, see $simulation/power_$mode.log"
+done
+clocks=$(figure measurement_clocks "$simulation/simulation_clk.log")
+conversions=$(figure conversions "$simulation/simulation_clk.log")
+osc_clocks=$(figure measurement_clocks "$simulation/simulation_osc.log")
+osc_conversions=$(figure conversions "$simulation/simulation_osc.log")
+osc_count=$(figure count "$simulation/simulation_osc.log")
 
 # figures
 supply=1.8
-python3 - "$IMPEL_POWER_JSON" "$logs/6_report.json" "$supply" <<'PYTHON' >"$out/summary.txt" || fail "power or area figures missing"
+python3 - "$simulation/power_clk.json" "$simulation/power_osc.json" "$logs/6_report.json" "$supply" <<'PYTHON' >"$out/summary.txt" || fail "power or area figures missing"
 import json, sys
 power = json.load(open(sys.argv[1]))["Total"]["total"]
-metrics = json.load(open(sys.argv[2]))
+osc_power = json.load(open(sys.argv[2]))["Total"]["total"]
+metrics = json.load(open(sys.argv[3]))
+supply = float(sys.argv[4])
 cells = metrics["finish__design__instance__count"] - metrics["finish__design__instance__count__class:tap_cell"]
-if not power > 0 or not cells > 0:
+if not power > 0 or not osc_power > 0 or not cells > 0:
     sys.exit("power or cell count not positive")
-print(f"sequencer_ua = {power / float(sys.argv[3]) * 1e6:.4f}")
+print(f"sequencer_ua = {power / supply * 1e6:.4f}")
+print(f"sequencer_osc_ua = {osc_power / supply * 1e6:.4f}")
 print(f"sequencer_power_uw = {power * 1e6:.4f}")
 print(f"cells = {cells}")
 print(f"core_area_um2 = {metrics['finish__design__core__area']:.1f}")
@@ -107,6 +129,14 @@ for corner in slow fast; do
   echo "setup_slack_${corner}_ns = ${setup[$corner]}"
   echo "hold_slack_${corner}_ns = ${hold[$corner]}"
 done
+for side in setup hold; do
+  for clock in clk osc; do
+    echo "${side}_slack_${clock}_ns = $(lowest "${clock_slack[$side,$clock,slow]}" "${clock_slack[$side,$clock,fast]}")"
+  done
+done
 grep -v '^sequencer_ua = ' "$out/summary.txt"
 echo "measurement_clocks = $clocks"
 echo "conversions = $conversions"
+echo "osc_measurement_clocks = $osc_clocks"
+echo "osc_conversions = $osc_conversions"
+echo "osc_count = $osc_count"

@@ -19,7 +19,7 @@ export IMPEL_TYPICAL_LIB = $(IMPEL_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 # The flow repairs hold without the 5 % derate that the bench applies, so it aims 150 ps above zero.
 export HOLD_SLACK_MARGIN = 0.15
 
-# The run clock is 1.2288 MHz into 74 registers, so small clock buffers suffice; the
+# The run clock is 1.2288 MHz into about 110 registers, so small clock buffers suffice; the
 # default clkbuf_16 tree drew most of the block's power.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
 export CTS_CLUSTER_SIZE = 40

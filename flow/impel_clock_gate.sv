@@ -10,3 +10,15 @@ module impel_clock_gate (
     .CLK(clk), .GATE(enable), .GCLK(gated_clk)
   );
 endmodule
+
+// one library cell, so that synthesis keeps the clock select apart from the logic
+module impel_clock_mux (
+  input  logic clk0,
+  input  logic clk1,
+  input  logic select,
+  output logic clk
+);
+  sky130_fd_sc_hd__mux2_1 cell (
+    .A0(clk0), .A1(clk1), .S(select), .X(clk)
+  );
+endmodule

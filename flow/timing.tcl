@@ -21,3 +21,24 @@ foreach {name side} {setup_slack_ns max hold_slack_ns min} {
   }
   puts "$name = [format %.4f $slack]"
 }
+
+# worst slack of each clock, over the paths that it captures
+foreach {name side} {setup max hold min} {
+  foreach clock {CLK OSC} {
+    set worst ""
+    foreach path_end [find_timing_paths -path_delay $side -group_path_count 1000 -endpoint_path_count 1] {
+      set capture [get_property $path_end endpoint_clock]
+      if {$capture eq "" || [get_property $capture name] ne $clock} {
+        continue
+      }
+      set slack [get_property $path_end slack]
+      if {$worst eq "" || $slack < $worst} {
+        set worst $slack
+      }
+    }
+    if {$worst eq ""} {
+      error "no $side path of $clock was timed"
+    }
+    puts "${name}_slack_[string tolower $clock]_ns = [format %.4f $worst]"
+  }
+}

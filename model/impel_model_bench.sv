@@ -58,7 +58,8 @@ module impel_model_bench;
   end
 
   impel_sequencer sequencer (
-    .CLK(clk), .RST_N(RST_N), .START(START), .BAND(2'(band)), .CMP(CMP),
+    .CLK(clk), .OSC(1'b0), .CLK_SEL(1'b0), .RST_N(RST_N), .START(START), .BAND(2'(band)),
+    .DIV(5'd0), .REF(1'b0), .CMP(CMP),
     .SEL(SEL), .INT_RST(INT_RST), .BAND_EN(BAND_EN), .TRACK(TRACK), .B(B), .D(D),
     .CMP_CLK(CMP_CLK), .DOUT(DOUT), .DVALID(DVALID), .QIDX(QIDX), .DONE(DONE)
   );

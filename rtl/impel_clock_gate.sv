@@ -12,3 +12,12 @@ module impel_clock_gate (
 
   assign gated_clk = clk & enable_latched;
 endmodule
+
+module impel_clock_mux (
+  input  logic clk0,
+  input  logic clk1,
+  input  logic select,
+  output logic clk
+);
+  assign clk = select ? clk1 : clk0;
+endmodule

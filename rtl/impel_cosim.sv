@@ -50,8 +50,10 @@ module impel_cosim #(
   assign taps    = SEL;
   assign control = {INT_RST, BAND_EN, TRACK, B, D, CMP_CLK, DVALID, DONE};
 
+  // the bench clock at DIV 0, as signed off
   impel_sequencer sequencer (
-    .CLK(clk), .RST_N(RST_N), .START(START), .BAND(BAND), .CMP(CMP),
+    .CLK(clk), .OSC(1'b0), .CLK_SEL(1'b0), .RST_N(RST_N), .START(START), .BAND(BAND),
+    .DIV(5'd0), .REF(1'b0), .CMP(CMP),
     .SEL(SEL), .INT_RST(INT_RST), .BAND_EN(BAND_EN), .TRACK(TRACK), .B(B), .D(D),
     .CMP_CLK(CMP_CLK), .DOUT(DOUT), .DVALID(DVALID), .QIDX(QIDX), .DONE(DONE)
   );

@@ -1,10 +1,16 @@
 `timescale 1ns/1ps
 
+// START and REF are asynchronous. CLK_SEL may change only while RST_N is low. DIV is taken at
+// START and must stay put from START until the measurement has begun.
 module impel_sequencer (
   input  logic        CLK,
+  input  logic        OSC,
+  input  logic        CLK_SEL,
   input  logic        RST_N,
   input  logic        START,
   input  logic [1:0]  BAND,
+  input  logic [4:0]  DIV,
+  input  logic        REF,
   input  logic        CMP,
   output logic [16:0] SEL,
   output logic        INT_RST,
@@ -20,42 +26,72 @@ module impel_sequencer (
 );
   localparam int LAST_PERIOD = 8;
   localparam int CONVERSION_END = 17;
+  localparam int REF_PERIODS = 64;
+
+  // clock source
+  // CLK_SEL changes only in reset, so the mux needs no glitch guard.
+  logic clock;
+
+  impel_clock_mux clock_mux (
+    .clk0(CLK), .clk1(OSC), .select(CLK_SEL), .clk(clock)
+  );
 
   // reset synchronizer
   logic [1:0] reset_sync;
   logic       reset_n;
 
-  always_ff @(posedge CLK or negedge RST_N)
+  always_ff @(posedge clock or negedge RST_N)
     if (!RST_N) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign reset_n = reset_sync[1];
 
   // start detection
-  logic start_q, start_prev, start_event;
-  logic running, done;
+  // Two flops ahead of the edge detector, so that a metastable first stage never reaches the
+  // step gate, the phase clear and the running flop at once.
+  logic [1:0] start_sync;
+  logic       start_prev, start_event;
+  logic       running, done, converting, reporting;
 
-  always_ff @(posedge CLK or negedge reset_n)
+  always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
-      start_q    <= 1'b0;
+      start_sync <= 2'b00;
       start_prev <= 1'b0;
     end else begin
-      start_q    <= START;
-      start_prev <= start_q;
+      start_sync <= {start_sync[0], START};
+      start_prev <= start_sync[1];
     end
 
-  assign start_event = start_q & ~start_prev & ~running;
+  assign start_event = start_sync[1] & ~start_prev & ~running & ~reporting;
+
+  // stimulus divider, an enable once in DIV + 1 clocks
+  // At DIV 0 the divider is clocked only at START, and tick stays high.
+  logic       divider_clk, tick;
+  logic [4:0] divide, divide_limit;
+
+  impel_clock_gate divider_gate (
+    .clk(clock),
+    .enable(start_event | ((running | converting | reporting | DVALID) & (divide_limit != 5'd0))),
+    .gated_clk(divider_clk)
+  );
+
+  always_ff @(posedge divider_clk or negedge reset_n)
+    if (!reset_n)                divide <= 5'd0;
+    else if (start_event | tick) divide <= 5'd0;
+    else                         divide <= divide + 5'd1;
+
+  assign tick = divide == divide_limit;
 
   // step prescaler
   logic [3:0] phase;
   logic       step_end;
 
-  always_ff @(posedge CLK or negedge reset_n)
-    if (!reset_n)         phase <= 4'd0;
-    else if (start_event) phase <= 4'd0;
-    else if (running)     phase <= phase + 4'd1;
+  always_ff @(posedge clock or negedge reset_n)
+    if (!reset_n)            phase <= 4'd0;
+    else if (start_event)    phase <= 4'd0;
+    else if (running & tick) phase <= phase + 4'd1;
 
-  assign step_end = running & (phase == 4'd15);
+  assign step_end = running & tick & (phase == 4'd15);
 
   // johnson counter and period count, clocked once a step
   logic        step_clk;
@@ -64,16 +100,18 @@ module impel_sequencer (
   logic [31:0] step_hot;
 
   impel_clock_gate step_gate (
-    .clk(CLK), .enable(step_end | start_event), .gated_clk(step_clk)
+    .clk(clock), .enable(step_end | start_event), .gated_clk(step_clk)
   );
 
   always_ff @(posedge step_clk or negedge reset_n)
     if (!reset_n) begin
-      johnson <= 16'd0;
-      period  <= 4'd0;
+      johnson      <= 16'd0;
+      period       <= 4'd0;
+      divide_limit <= 5'd0;
     end else if (start_event) begin
-      johnson <= 16'd0;
-      period  <= 4'd0;
+      johnson      <= 16'd0;
+      period       <= 4'd0;
+      divide_limit <= DIV;
     end else begin
       johnson <= {johnson[14:0], ~johnson[15]};
       if (step_hot[31]) period <= period + 4'd1;
@@ -131,8 +169,9 @@ module impel_sequencer (
 
   assign release_now = sample_edge & odd_period & step_hot[7];
 
-  // conversion control, clocked only around a conversion
-  logic       sar_clk, converting;
+  // conversion control, clocked only around a conversion and the count words
+  logic       sar_clk;
+  logic [1:0] report_step;
   logic [4:0] count;
   logic [7:0] trial;
   logic [2:0] conversion_index;
@@ -140,8 +179,11 @@ module impel_sequencer (
   logic       last_conversion;
 
   impel_clock_gate sar_gate (
-    .clk(CLK), .enable(sample_now | converting | DVALID), .gated_clk(sar_clk)
+    .clk(clock), .enable(tick & (sample_now | converting | DVALID | reporting)),
+    .gated_clk(sar_clk)
   );
+
+  assign reporting = report_step != 2'd0;
 
   always_ff @(posedge sar_clk or negedge reset_n)
     if (!reset_n) begin
@@ -155,6 +197,7 @@ module impel_sequencer (
       DVALID            <= 1'b0;
       conversion_index  <= 3'd0;
       conversion_window <= 2'd0;
+      report_step       <= 2'd0;
     end else if (!converting) begin
       DVALID <= 1'b0;
       if (sample_now) begin
@@ -164,6 +207,20 @@ module impel_sequencer (
         conversion_index  <= sample_index;
         conversion_window <= window;
       end
+
+      // count words, low byte then high byte, one idle clock apart
+      case (report_step)
+        2'd1: begin
+          DVALID      <= 1'b1;
+          report_step <= 2'd2;
+        end
+        2'd2: report_step <= 2'd3;
+        2'd3: begin
+          DVALID      <= 1'b1;
+          report_step <= 2'd0;
+        end
+        default: ;
+      endcase
     end else begin
       count <= count + 5'd1;
       if (count == 5'd0)
@@ -180,6 +237,7 @@ module impel_sequencer (
         trial  <= 8'h80;
         D      <= 2'b00;
         DVALID <= 1'b1;
+        if (CLK_SEL & last_conversion) report_step <= 2'd1;
       end else begin
         TRACK      <= 1'b1;
         DVALID     <= 1'b0;
@@ -189,26 +247,82 @@ module impel_sequencer (
 
   assign last_conversion = (conversion_window == 2'd3) & (conversion_index == 3'd4);
 
-  // result registers, clocked once a conversion
+  // frequency count on the oscillator, clock cycles in REF_PERIODS periods of REF
+  logic        count_clk, counting, armed, count_ready;
+  logic [1:0]  ref_sync;
+  logic        ref_prev, ref_rise;
+  logic [5:0]  ref_periods;
+  logic [15:0] cycles, count_value;
+
+  impel_clock_gate count_gate (
+    .clk(clock), .enable(counting | (start_event & CLK_SEL)), .gated_clk(count_clk)
+  );
+
+  assign ref_rise = ref_sync[1] & ~ref_prev;
+
+  // The synchronizer restarts high, so that a REF already high at START is not taken for a
+  // rising edge. The count stops when the stimulus ends, ahead of the readout.
+  always_ff @(posedge count_clk or negedge reset_n)
+    if (!reset_n) begin
+      ref_sync    <= 2'b11;
+      ref_prev    <= 1'b1;
+      counting    <= 1'b0;
+      armed       <= 1'b0;
+      count_ready <= 1'b0;
+      ref_periods <= 6'd0;
+      cycles      <= 16'd0;
+    end else if (start_event) begin
+      ref_sync    <= 2'b11;
+      ref_prev    <= 1'b1;
+      counting    <= 1'b1;
+      armed       <= 1'b0;
+      count_ready <= 1'b0;
+      ref_periods <= 6'd0;
+      cycles      <= 16'd0;
+    end else begin
+      ref_sync <= {ref_sync[0], REF};
+      ref_prev <= ref_sync[1];
+
+      if (armed & ~&cycles) cycles <= cycles + 16'd1;
+
+      if (ref_rise) begin
+        armed <= 1'b1;
+        if (armed) ref_periods <= ref_periods + 6'd1;
+        if (armed & (ref_periods == 6'(REF_PERIODS - 1))) begin
+          counting    <= 1'b0;
+          count_ready <= 1'b1;
+        end
+      end
+
+      if (!running) counting <= 1'b0;
+    end
+
+  assign count_value = count_ready ? cycles : 16'd0;
+
+  // result registers, clocked once a conversion and once a count word
   logic result_clk, result_load;
 
   assign result_load = converting & (count == 5'(CONVERSION_END));
 
   impel_clock_gate result_gate (
-    .clk(CLK), .enable(result_load), .gated_clk(result_clk)
+    .clk(clock), .enable(tick & (result_load | report_step[0])), .gated_clk(result_clk)
   );
 
   always_ff @(posedge result_clk or negedge reset_n)
     if (!reset_n) begin
       DOUT <= 8'd0;
       QIDX <= 3'd0;
+    end else if (report_step[0]) begin
+      DOUT <= report_step[1] ? count_value[15:8] : count_value[7:0];
+      QIDX <= report_step[1] ? 3'd6 : 3'd5;
     end else begin
       DOUT <= ~B;
       QIDX <= conversion_index;
     end
 
   // run state and integrator reset
-  always_ff @(posedge CLK or negedge reset_n)
+  // DONE follows the count words on the oscillator
+  always_ff @(posedge clock or negedge reset_n)
     if (!reset_n) begin
       running <= 1'b0;
       done    <= 1'b0;
@@ -217,17 +331,20 @@ module impel_sequencer (
       if (start_event) begin
         running <= 1'b1;
         done    <= 1'b0;
-      end else if (result_load & last_conversion) begin
+      end else if (tick & result_load & last_conversion) begin
         running <= 1'b0;
-        done    <= 1'b1;
-      end
+        done    <= ~CLK_SEL;
+      end else if (tick & (report_step == 2'd3))
+        done <= 1'b1;
 
-      if (release_now)
-        INT_RST <= 1'b0;
-      else if (converting & (count == 5'd0) & (conversion_index == 3'd4))
-        INT_RST <= 1'b1;
-      else if (!running)
-        INT_RST <= 1'b1;
+      if (tick) begin
+        if (release_now)
+          INT_RST <= 1'b0;
+        else if (converting & (count == 5'd0) & (conversion_index == 3'd4))
+          INT_RST <= 1'b1;
+        else if (!running)
+          INT_RST <= 1'b1;
+      end
     end
 
   assign DONE = done;
