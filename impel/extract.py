@@ -22,6 +22,11 @@ MIRROR = 8
 SAMPLES_PER_WINDOW = 5
 CODE_MAX = 255
 
+# frequency count of the on-chip clock: clock cycles over 64 periods of REF
+REF_HZ = 32768.0
+REF_PERIODS = 64
+CLOCKS_PER_PERIOD = 512
+
 SENSOR_SERIES_OHM = 100.0
 SENSOR_PARALLEL_F = 20e-12
 SENSOR_PARALLEL_OHM = 4e6
@@ -46,6 +51,7 @@ class Window:
 class Stream:
     windows: list
     done_ps: int
+    count: int = None
 
 
 def parse_stream(text, source="code stream"):
@@ -55,6 +61,7 @@ def parse_stream(text, source="code stream"):
         raise StreamError(f"{source}: empty")
 
     done_ps = None
+    count = None
     records = []
     for number, fields in enumerate(lines, 1):
         if done_ps is not None:
@@ -64,6 +71,15 @@ def parse_stream(text, source="code stream"):
                 raise StreamError(f"{source}: line {number}: bad done line")
             done_ps = int(fields[1])
             continue
+        if fields[0] == "count":
+            if len(fields) != 2 or not fields[1].isdigit():
+                raise StreamError(f"{source}: line {number}: bad count line")
+            if count is not None:
+                raise StreamError(f"{source}: line {number}: second count line")
+            count = int(fields[1])
+            continue
+        if count is not None:
+            raise StreamError(f"{source}: line {number}: conversion after the count line")
         if len(fields) != 4 or not all(f.isdigit() for f in fields):
             raise StreamError(f"{source}: line {number}: expected 'TIME_PS WINDOW QIDX DOUT'")
         time_ps, window, qidx, code = (int(f) for f in fields)
@@ -94,7 +110,7 @@ def parse_stream(text, source="code stream"):
         raise StreamError(f"{source}: truncated, window {windows[-1].index} is incomplete")
     if done_ps < windows[-1].times_ps[-1]:
         raise StreamError(f"{source}: done before the last conversion")
-    return Stream(windows, done_ps)
+    return Stream(windows, done_ps, count)
 
 
 def read_stream(path):
@@ -122,6 +138,16 @@ def stream_frequency(stream):
     """f0 from the sample instants: V0 to V4 spans one period."""
     periods = [w.period_s for w in stream.windows]
     return 1.0 / float(np.mean(periods))
+
+
+def counted_frequency(stream, divider):
+    """f0 from the sequencer's own count of its clock, at divider setting DIV."""
+    if stream.count is None:
+        raise StreamError("the stream has no count line")
+    if stream.count == 0:
+        raise StreamError("count 0: no reference clock reached the counter")
+    clock_hz = stream.count * REF_HZ / REF_PERIODS
+    return clock_hz / (CLOCKS_PER_PERIOD * (divider + 1))
 
 
 def time_origin(stream):

@@ -26,10 +26,17 @@ def read_record(path):
     return data[:, 0], data[:, 1]
 
 
-def recover(run, name, band):
-    """Uncalibrated admittance of one channel instance of the run."""
+def recover(run, name, band, divider=None):
+    """Uncalibrated admittance of one channel instance of the run.
+
+    With a divider setting the frequency is the sequencer's own count of its
+    clock, as on the on-chip clock; otherwise it comes from the sample instants.
+    """
     stream = extract.read_stream(run / f"codes_{name}.txt")
-    frequency = extract.stream_frequency(stream)
+    if divider is None:
+        frequency = extract.stream_frequency(stream)
+    else:
+        frequency = extract.counted_frequency(stream, divider)
     origin = extract.time_origin(stream)
     times, volts = read_record(run / f"electrode_{name}.txt")
     periods = extract.measured_periods(stream)
@@ -43,12 +50,14 @@ def main(argv=None):
     parser.add_argument("--reference-ohm", type=float, required=True)
     parser.add_argument("--band", type=int, choices=sorted(BAND_CAP_F), default=3)
     parser.add_argument("--run", type=Path, default=None)
+    parser.add_argument("--divider", type=int, choices=range(32), default=None,
+                        help="DIV of a run on the on-chip clock, whose streams carry a count")
     args = parser.parse_args(argv)
 
     run = args.run or Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        frequency, sensor = recover(run, "sensor", args.band)
-        _, reference = recover(run, "reference", args.band)
+        frequency, sensor = recover(run, "sensor", args.band, args.divider)
+        _, reference = recover(run, "reference", args.band, args.divider)
     except extract.StreamError as error:
         print(f"channel post: {error}", file=sys.stderr)
         return 1

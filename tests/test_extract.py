@@ -122,6 +122,53 @@ def test_good_stream_case_parses():
     assert stream.windows[2].codes == [128, 125, 90, 93, 128]
 
 
+def counted_case(count_lines):
+    lines = (CASES / "four_windows.txt").read_text().splitlines()
+    return "\n".join(lines[:-1] + count_lines + lines[-1:]) + "\n"
+
+
+def test_count_line_gives_the_stimulus_frequency():
+    stream = extract.parse_stream(counted_case(["count 2400"]))
+
+    assert stream.count == 2400
+    assert len(stream.windows) == 4
+    assert extract.counted_frequency(stream, 0) == pytest.approx(2400.0)
+    assert extract.counted_frequency(stream, 23) == pytest.approx(100.0)
+    assert extract.counted_frequency(stream, 2) == pytest.approx(800.0)
+
+
+def test_count_from_a_slow_clock():
+    stream = extract.parse_stream(counted_case(["count 1680"]))
+    assert extract.counted_frequency(stream, 0) == pytest.approx(1680.0)
+
+
+@pytest.mark.parametrize("count_lines, message", [
+    (["count 2400", "count 2400"], "second count"),
+    (["count"], "bad count"),
+    (["count 24x0"], "bad count"),
+    (["count 2400 7"], "bad count"),
+])
+def test_bad_count_lines_fail(count_lines, message):
+    with pytest.raises(extract.StreamError, match=message):
+        extract.parse_stream(counted_case(count_lines))
+
+
+def test_conversion_after_the_count_fails():
+    lines = (CASES / "four_windows.txt").read_text().splitlines()
+    text = "\n".join(lines[:-2] + ["count 2400"] + lines[-2:]) + "\n"
+    with pytest.raises(extract.StreamError, match="after the count"):
+        extract.parse_stream(text)
+
+
+def test_counted_frequency_needs_a_count():
+    stream = extract.read_stream(CASES / "four_windows.txt")
+    assert stream.count is None
+    with pytest.raises(extract.StreamError, match="no count"):
+        extract.counted_frequency(stream, 0)
+    with pytest.raises(extract.StreamError, match="no reference clock"):
+        extract.counted_frequency(extract.parse_stream(counted_case(["count 0"])), 0)
+
+
 def codes_for(admittance):
     windows = [synthetic.integrator_codes(admittance * VOLTAGE, synthetic.CAP, synthetic.LSB, d,
                                           origin=(2 * w + 1) / synthetic.FREQUENCY)
@@ -150,6 +197,43 @@ def test_channel_post_prints_figures(tmp_path, capsys):
     assert float(printed["phase_error_deg"]) < 1.0
     assert float(printed["reference_phase_deg"]) < 1.0
     assert float(printed["expected_us"]) == pytest.approx(0.3919, rel=1e-3)
+
+
+def with_count(codes, count):
+    lines = codes.splitlines()
+    return "\n".join(lines[:-1] + [f"count {count}"] + lines[-1:]) + "\n"
+
+
+def test_channel_post_on_the_counted_frequency(tmp_path, capsys):
+    expected = extract.sensor_admittance(synthetic.FREQUENCY)
+    count = round(synthetic.FREQUENCY * 512 * 64 / 32768)
+    write_run(tmp_path, with_count(codes_for(expected), count),
+              with_count(codes_for(1 / 1.8e6), count))
+
+    assert post.main(["--reference-ohm", "1.8e6", "--run", str(tmp_path), "--divider", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["frequency_hz"]) == pytest.approx(count * 32768 / 64 / 512)
+    assert float(printed["mag_error_pct"]) < 1.5
+    assert float(printed["phase_error_deg"]) < 1.0
+
+
+def test_channel_post_on_a_count_that_is_off(tmp_path, capsys):
+    expected = extract.sensor_admittance(synthetic.FREQUENCY)
+    count = round(synthetic.FREQUENCY * 512 * 64 / 32768)
+    write_run(tmp_path, with_count(codes_for(expected), 2 * count),
+              with_count(codes_for(1 / 1.8e6), 2 * count))
+
+    assert post.main(["--reference-ohm", "1.8e6", "--run", str(tmp_path), "--divider", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["mag_error_pct"]) > 10 or float(printed["phase_error_deg"]) > 10
+
+
+def test_channel_post_needs_a_count_with_a_divider(tmp_path, capsys):
+    expected = extract.sensor_admittance(synthetic.FREQUENCY)
+    write_run(tmp_path, codes_for(expected), codes_for(1 / 1.8e6))
+
+    assert post.main(["--reference-ohm", "1.8e6", "--run", str(tmp_path), "--divider", "0"]) == 1
+    assert "no count" in capsys.readouterr().err
 
 
 def test_channel_post_fails_on_a_garbled_stream(tmp_path, capsys):
