@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/impel_clock_gate.sv rtl/impel_sequencer.sv
 LOG := rtl/impel_code_log.sv
-COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_pair.vvp
+COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_pair.vvp build/rtl/impel_cosim_osc.vvp
 
-.PHONY: all netlists rtl layout picture test pytest signoff plots flow measure crossings clean
+.PHONY: all netlists rtl layout picture test pytest signoff plots flow measure measure-clock crossings clean
 
 all: netlists rtl layout
 
@@ -52,6 +52,10 @@ build/rtl/impel_cosim_pair.vvp: rtl/impel_cosim_pair.sv rtl/impel_cosim.sv $(RTL
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 
+build/rtl/impel_cosim_osc.vvp: rtl/impel_cosim_osc.sv $(RTL) $(LOG)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
 pytest:
 	$(VENV)/bin/python -m pytest -q tests
 
@@ -77,15 +81,28 @@ flow:
 measure: netlists rtl layout
 	signoff sim signoff/impel.toml channel --corner tt
 
+# the whole channel on the on-chip clock at tt, against the sensor at the counted frequency, outside CI
+measure-clock: netlists rtl layout
+	@mkdir -p build/records
+	signoff sim records/impel_records.toml clock_channel --corner tt \
+	  --out build/records/clock_channel >build/records/clock_channel.log 2>&1; \
+	  status=$$?; cat build/records/clock_channel.log; exit $$status
+
 # shortest bench of each block at the crossings of the ranges, outside CI; results go to doc/crossings.rst
 CROSSING_CORNERS := slow_hot,slow_cold_passives,fast_cold,fast_hot_low
 CROSSING_BENCHES := refbuf_ac core_levels outbuf_ac conveyor_dc conveyor_ac integrator_ramp integrator_ac sar_dither comparator
+
+# the whole channel where the output buffer's bandwidth leaves 15 to 30 kHz
+CHANNEL_CROSSINGS := slow_cold_passives,fast_hot_low
 
 crossings: netlists rtl layout
 	@mkdir -p build/crossings
 	signoff sim crossings/impel_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  --out build/crossings/run >build/crossings/crossings.log 2>&1; \
 	  status=$$?; cat build/crossings/crossings.log; exit $$status
+	signoff sim crossings/impel_crossings.toml channel --corner $(CHANNEL_CROSSINGS) --samples 0 \
+	  --out build/crossings/channel >build/crossings/channel.log 2>&1; \
+	  status=$$?; cat build/crossings/channel.log; exit $$status
 
 clean:
 	rm -rf build

@@ -137,3 +137,38 @@ Mended at the crossings
 -----------------------
 
 The first run, on commit 55ece1b, gave 43.3 and 43.2 deg of integrator phase margin at slow_hot and slow_cold_passives. Slow transistors lowered the second stage's transconductance while the low-corner poly shortened the nulling resistor, so the zero no longer led the second pole. The nulling resistor is now L 80 um instead of 53 um, which gave the figures above. The case is kept as the row ``integrator_stability_crossings`` in ``signoff/crossings.toml``, which CI runs at both corners.
+
+Channel where the output buffer leaves its band
+-----------------------------------------------
+
+The output buffer's closed-loop bandwidth leaves the plan's 15 to 30 kHz at two crossings, so ``make crossings`` also runs the whole channel bench there. The figures below come from ``signoff sim crossings/impel_crossings.toml channel outbuf_ac --corner slow_cold_passives,fast_hot_low --samples 0`` on commit 2afd630, with the reference buffers and the DAC core extracted and every other block on its schematic. The bandwidth is the output buffer's, with the sensor and with the reference resistor on DRV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold_passives
+     - fast_hot_low
+     - Limit at the locked corners
+   * - Output buffer closed-loop bandwidth (kHz)
+     - 24.1 to 33.4
+     - 13.5 to 20.0
+     - plan: 15 to 30
+   * - Magnitude error at 2.4 kHz (%)
+     - 0.42
+     - 0.99
+     - at most 5
+   * - Phase error at 2.4 kHz (deg)
+     - 0.78
+     - 1.06
+     - at most 5
+   * - Reference resistor phase (deg)
+     - 0.29
+     - 0.42
+     - at most 5
+   * - Supply current (uA)
+     - 7.58
+     - 7.57
+     - at most 20
+
+Both crossings hold every channel row with a wide margin. The phase error passes 1 deg only where the buffer is slowest (fast transistors at 1.62 V and 70 C with high-corner poly), because the staircase then lags further into each step. The channel run with two electrodes on DRV is not part of this table.
