@@ -20,10 +20,11 @@ export IMPEL_TYPICAL_LIB = $(IMPEL_LIB_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib
 export HOLD_SLACK_MARGIN = 0.15
 
 # The run clock is 1.2288 MHz into about 110 registers, so small clock buffers suffice; the
-# default clkbuf_16 tree drew most of the block's power.
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2
-export CTS_CLUSTER_SIZE = 40
-export CTS_CLUSTER_DIAMETER = 150
+# default clkbuf_16 tree drew most of the block's power. Latency balancing and dummy loads are
+# off, because the delay buffers that balance the gated branches against the ungated registers,
+# and the loads that even out the branches, toggled on every clock. The flow repairs hold.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_2 \
+  -sink_clustering_size 40 -sink_clustering_max_diameter 150 -no_insertion_delay -dont_use_dummy_load
 
 # floorplan
 export CORE_UTILIZATION = 40
@@ -32,5 +33,5 @@ export PLACE_DENSITY = 0.6
 # conb_1 beside some cells breaks npc.2 unless it is padded at every legalisation
 export PRE_DETAIL_PLACE_TCL = $(IMPEL_FLOW)/padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(IMPEL_FLOW)/padding.tcl
-export PRE_CTS_TCL = $(IMPEL_FLOW)/padding.tcl
+export PRE_CTS_TCL = $(IMPEL_FLOW)/cts.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(IMPEL_FLOW)/padding.tcl

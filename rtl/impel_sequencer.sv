@@ -37,12 +37,11 @@ module impel_sequencer (
   );
 
   // reset synchronizer
+  // It runs on the divider's gated clock, which stays open while reset_n is low, so it sees no
+  // clock edge once the reset has been released.
   logic [1:0] reset_sync;
   logic       reset_n;
-
-  always_ff @(posedge clock or negedge RST_N)
-    if (!RST_N) reset_sync <= 2'b00;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+  logic       divider_clk;
 
   assign reset_n = reset_sync[1];
 
@@ -65,15 +64,20 @@ module impel_sequencer (
   assign start_event = start_sync[1] & ~start_prev & ~running & ~reporting;
 
   // stimulus divider, an enable once in DIV + 1 clocks
-  // At DIV 0 the divider is clocked only at START, and tick stays high.
-  logic       divider_clk, tick;
+  // At DIV 0 the divider is clocked only in reset and at START, and tick stays high.
+  logic       tick;
   logic [4:0] divide, divide_limit;
 
   impel_clock_gate divider_gate (
     .clk(clock),
-    .enable(start_event | ((running | converting | reporting | DVALID) & (divide_limit != 5'd0))),
+    .enable(~reset_n | start_event |
+            ((running | converting | reporting | DVALID) & (divide_limit != 5'd0))),
     .gated_clk(divider_clk)
   );
+
+  always_ff @(posedge divider_clk or negedge RST_N)
+    if (!RST_N) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
 
   always_ff @(posedge divider_clk or negedge reset_n)
     if (!reset_n)                divide <= 5'd0;
@@ -248,10 +252,15 @@ module impel_sequencer (
   assign last_conversion = (conversion_window == 2'd3) & (conversion_index == 3'd4);
 
   // frequency count on the oscillator, clock cycles in REF_PERIODS periods of REF
-  logic        count_clk, counting, armed, count_ready;
+  // Only the REF synchronizer and the low four bits of the count take every oscillator cycle. The
+  // upper bits are clocked on the carry, and the period count and count state on REF edges.
+  logic        count_clk, carry_clk, reference_clk;
+  logic        counting, armed, count_ready;
   logic [1:0]  ref_sync;
-  logic        ref_prev, ref_rise;
+  logic        ref_prev, ref_rise, carry;
   logic [5:0]  ref_periods;
+  logic [3:0]  cycles_low;
+  logic [11:0] cycles_high;
   logic [15:0] cycles, count_value;
 
   impel_clock_gate count_gate (
@@ -259,32 +268,54 @@ module impel_sequencer (
   );
 
   assign ref_rise = ref_sync[1] & ~ref_prev;
+  assign cycles   = {cycles_high, cycles_low};
+  assign carry    = armed & (&cycles_low) & ~(&cycles_high);
 
   // The synchronizer restarts high, so that a REF already high at START is not taken for a
-  // rising edge. The count stops when the stimulus ends, ahead of the readout.
+  // rising edge.
   always_ff @(posedge count_clk or negedge reset_n)
     if (!reset_n) begin
-      ref_sync    <= 2'b11;
-      ref_prev    <= 1'b1;
+      ref_sync   <= 2'b11;
+      ref_prev   <= 1'b1;
+      cycles_low <= 4'd0;
+    end else if (start_event) begin
+      ref_sync   <= 2'b11;
+      ref_prev   <= 1'b1;
+      cycles_low <= 4'd0;
+    end else begin
+      ref_sync <= {ref_sync[0], REF};
+      ref_prev <= ref_sync[1];
+      if (armed & ~&cycles) cycles_low <= cycles_low + 4'd1;
+    end
+
+  // upper count bits
+  impel_clock_gate carry_gate (
+    .clk(count_clk), .enable(start_event | carry), .gated_clk(carry_clk)
+  );
+
+  always_ff @(posedge carry_clk or negedge reset_n)
+    if (!reset_n)         cycles_high <= 12'd0;
+    else if (start_event) cycles_high <= 12'd0;
+    else                  cycles_high <= cycles_high + 12'd1;
+
+  // REF periods and count state
+  // The count stops when the stimulus ends, ahead of the readout.
+  impel_clock_gate reference_gate (
+    .clk(count_clk), .enable(start_event | ref_rise | ~running), .gated_clk(reference_clk)
+  );
+
+  always_ff @(posedge reference_clk or negedge reset_n)
+    if (!reset_n) begin
       counting    <= 1'b0;
       armed       <= 1'b0;
       count_ready <= 1'b0;
       ref_periods <= 6'd0;
-      cycles      <= 16'd0;
     end else if (start_event) begin
-      ref_sync    <= 2'b11;
-      ref_prev    <= 1'b1;
       counting    <= 1'b1;
       armed       <= 1'b0;
       count_ready <= 1'b0;
       ref_periods <= 6'd0;
-      cycles      <= 16'd0;
     end else begin
-      ref_sync <= {ref_sync[0], REF};
-      ref_prev <= ref_sync[1];
-
-      if (armed & ~&cycles) cycles <= cycles + 16'd1;
-
       if (ref_rise) begin
         armed <= 1'b1;
         if (armed) ref_periods <= ref_periods + 6'd1;
@@ -304,8 +335,9 @@ module impel_sequencer (
 
   assign result_load = converting & (count == 5'(CONVERSION_END));
 
+  // taken from the conversion clock, which is open whenever this gate is
   impel_clock_gate result_gate (
-    .clk(clock), .enable(tick & (result_load | report_step[0])), .gated_clk(result_clk)
+    .clk(sar_clk), .enable(tick & (result_load | report_step[0])), .gated_clk(result_clk)
   );
 
   always_ff @(posedge result_clk or negedge reset_n)
