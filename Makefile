@@ -25,14 +25,15 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 build/layout/dac_core.gds: build/layout/dac_refbuf.gds
 
-# klayout's Python module draws the committed picture of the core
-picture: build/layout/dac_core.gds
-	$(PYTHON_EXE) layout/dac_core_png.py $< doc/dac_core.png
+# klayout's Python module draws the committed pictures of the core and the oscillator
+picture: build/layout/dac_core.gds build/layout/clock_osc.gds
+	$(PYTHON_EXE) layout/dac_core_png.py build/layout/dac_core.gds doc/dac_core.png
+	$(PYTHON_EXE) layout/clock_osc_png.py build/layout/clock_osc.gds doc/clock_osc.png
 
 rtl: $(COSIM)
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT := build/layout/dac_refbuf.gds build/layout/dac_core.gds
+LAYOUT := build/layout/dac_refbuf.gds build/layout/dac_core.gds build/layout/clock_osc.gds
 
 layout: $(LAYOUT)
 

@@ -166,3 +166,33 @@ String parameter passed on in Icarus
 
 Clock tree of the sequencer
    The stock flow built the clock tree from clkbuf_16, and the flow bench read 2.34 uA for the sequencer, 74 % of it in the clock network. With clkbuf_2 in clusters of up to 40 registers the figure is 1.19 uA, the setup slack is unchanged and the hold slack stays above zero with the 5 % derate (flow bench, run by hand).
+
+On-chip clock
+-------------
+
+Resistor ramp too costly
+   A timing resistor driven rail to rail spends its own capacitance (about 0.14 fF per um of res_high_po at W 0.35) every cycle, about 0.57 uA at 1.2288 MHz. The oscillator now charges its capacitors from a mirror of the divider current, and the divider's voltages never move.
+
+Toggle flip-flop lock-up
+   A single comparator steered between two capacitors by a toggle flip-flop missed or repeated edges when a slow comparator edge clocked the flip-flop, and the loop locked. Two comparators set and clear an SR latch instead, which has no clock to race.
+
+Comparator shoot-through and delay
+   With diode-loaded comparators on twice the divider current the decision took 30 ns, and the buffer inverters on the slow comparator edges drew about 0.3 uA. Each comparator's tail is now switched off while its capacitor is reset, which pays for a tail of three divider currents, the output copies are four times the diode, and the first buffer inverter is L 0.3. The decision takes 18.4 ns at tt on the schematic.
+
+Trapezoidal ringing on the latch
+   With ngspice's default integration the latch outputs rang by a few millivolts at every step and crossed mid-rail twice at some edges. The oscillator's decks use the gear method.
+
+Enable net merged with the port
+   The internal enable buffer's output was named en, which SPICE folds into the port EN, so the buffer drove the input pin. It is now en_buf.
+
+Set pulse cut short
+   At the fast corner and at some trim codes the latch fell back after a decision and gave an extra cycle of about 105 ns. The capacitor's reset and its comparator's turn-off followed q, which rose through three series PMOS devices, so they removed the set input before qb had fallen. Each capacitor is now reset, and its comparator turned off, only once q and qb have both crossed (a NOR of qb and the inverse of q), when the latch can no longer fall back.
+
+Layout wiring on the timing and comparator nets
+   The first layout routed every net of the core in one channel across the cell. Its extraction ran at 0.922 MHz against 1.237 MHz on the schematic, with a 56.7 ns decision, because ca and cb carried about 21 fF each and the comparator nodes 14 to 39 fF. A second floor plan with one tile per comparator gave 0.909 MHz and 41.8 ns, with ca at 18.3 fF, because the timing capacitors still reach their switches across a 13-track channel. Both passes were drawn before the set-pulse fix above.
+
+Sequencer clock tree
+   With the clock front the flow's clock-tree builder inserted nine delay buffers to balance the clock gates against the ungated registers, and the sequencer's current rose from 1.19 to 1.42 uA. Latency balancing and dummy loads are now off, the run clock and the count clock get no buffer tree, and the reset synchroniser and the count's upper bits run on gated clocks.
+
+Divider gate left DVALID high
+   At DIV above 0 on the oscillator DVALID stuck high after the last count word, because the divider's clock gate shut once the sequencer went idle. DVALID is part of the gate's enable.

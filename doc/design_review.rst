@@ -107,3 +107,35 @@ The plan was reviewed before circuit work. Concrete cases were worked through it
      - supply row and stretch row misjudged
      - the latch has a third input, buffered from TRACK, that clears it while the ADC tracks and in reset; the other state-holding nodes (CDAC plates, integrator, DAC tap) are set by TRACK, INT_RST and the parked tap in reset
      - channel bench prints ``idd_bias_ua``, ``idd_dac_ua``, ``idd_conveyor_ua``, ``idd_integrator_ua``, ``idd_adc_ua`` and ``idd_references_ua``; two decks that differ only in their saved nodes gave 7.0847 uA each at tt (design notes)
+
+The signed-off channel and the plan for the on-chip clock were reviewed in turn. Their findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - The output buffer's closed-loop bandwidth leaves 15 to 30 kHz at two crossings (13.5 to 20.0 kHz at fast_hot_low, 24.1 to 33.4 kHz at slow_cold_passives), and no row held it.
+     - thins the phase margin of the measurement at the crossings
+     - the whole channel bench is run at both crossings and recorded, with the buffer's bandwidth beside it; 0.42 % and 0.78 deg at slow_cold_passives, 0.99 % and 1.06 deg at fast_hot_low
+     - ``make crossings`` (``doc/crossings.rst``, "Channel where the output buffer leaves its band"); outbuf_ac prints ``bandwidth_khz`` and ``bandwidth_max_khz`` at every corner
+   * - SR2
+     - START reached the edge detector after one flop, so a metastable flop could start a measurement without clearing the Johnson counter and the period count once START comes from the reader, asynchronous to the oscillator.
+     - a measurement that ends at once with wrong codes
+     - two flops ahead of the edge detector; START is documented as asynchronous
+     - ``benches/sequencer_tb.sv``: 16 START pulses at phases from a fixed-seed generator, each checking that the counter, period count and phase are cleared (locked row ``logic_bench``)
+   * - LR2
+     - A trim of plus and minus 20 % cannot reach 1.2288 MHz at the locked corners, where the untrimmed frequency is 0.79 and 1.28 of typical. A trim linear in R, C or current cannot give a span of 1.8 in steps of at most 1.2 %.
+     - breaks the trim-range row
+     - the threshold is taken from 64 taps of a geometric divider (1.05 % a tap, span 1.93) through a six-level switch tree that carries no DC current
+     - trim search (``impel/trim.py``, bench ``clock_trim`` in ``signoff/clock_osc.toml``): rows ``trim_error``, ``trim_step``, ``trim_span`` and ``trim_end_distance`` at tt, slow and fast
+   * - LR3
+     - res_high_po moves R C by 3.7 % between 0 and 70 C, over a 3 % drift row.
+     - breaks the drift row as planned
+     - the frequency is set by the resistance below the selected tap and the timing capacitor only, so the supply cancels; the drift row is 5 % and every measurement reports its own count
+     - bench ``clock_osc`` at corners cold_low, cold_high, hot_low and hot_high; rows ``osc_frequency_ends_least`` and ``osc_frequency_ends_greatest`` and the goal ``osc_drift_pct``

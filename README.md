@@ -96,6 +96,22 @@ Areas are 14534 um2 for the reference buffer and 57107 um2 for the core.
 
 ![DAC core](doc/dac_core.png)
 
+### On-chip clock (mode, CLK_SEL high)
+
+An RC relaxation oscillator (`clock_osc`, `xschem/clock_osc.sch`) can clock the sequencer in place of the bench's CLK. Two cap_mim_m3_1 capacitors are charged in turn from a mirror of the current of a res_high_po divider and compared with a tap of the same divider, so the supply cancels to first order and the half period is set by the resistance below the tap and the capacitor. TRIM[5:0] picks one of 64 taps in geometric steps of 1.05 % through a switch tree that carries no DC current. The sequencer divides its clock by DIV + 1 through an enable, counts its clock over 64 periods of REF and reads the count out over DOUT after the last sample. With CLK_SEL low, DIV 0 and REF low the channel is the signed-off one, with START passing one more flop (SR2).
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK_SEL | input | 0: CLK from the bench; 1: the oscillator. Changed only while RST_N is low |
+| EN | oscillator input | oscillator on; tied to CLK_SEL in the product |
+| TRIM[5:0] | oscillator input | threshold tap, 64 codes in steps of 1.05 %, nominal code 32 |
+| OSC | oscillator output | clock to the sequencer's OSC input |
+| DIV[4:0] | input | f0 = f_clock / (512 (DIV + 1)), taken at START |
+| REF | input | 32.768 kHz from the reader, asynchronous |
+| COUNT[15:0] | on DOUT | clock cycles in 64 REF periods: QIDX 5 carries COUNT[7:0] and QIDX 6 carries COUNT[15:8], after the last sample and before DONE, only with CLK_SEL high (0 if REF did not run) |
+
+The oscillator's rows are in `signoff/clock_osc.toml`. Its layout (`layout/clock_osc.tcl`) is not signed off: its extraction still runs slow, and it predates the latch fix, so the configuration simulates the schematic and every open item is in `signoff/pending`. `make measure-clock` runs the whole channel on the oscillator outside CI.
+
 ### Crossings
 
 The shortest bench of each block was also run at the crossings of the process, supply, temperature and passive ranges (`make crossings`, outside CI). The results are in `doc/crossings.rst`. The one case that missed there, the integrator's margin with slow transistors and low-corner passives, was mended and is kept as a row in `signoff/crossings.toml`.
