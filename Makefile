@@ -27,8 +27,8 @@ build/layout/dac_core.gds: build/layout/dac_refbuf.gds
 
 # klayout's Python module draws the committed pictures of the core and the oscillator
 picture: build/layout/dac_core.gds build/layout/clock_osc.gds
-	$(PYTHON_EXE) layout/dac_core_png.py build/layout/dac_core.gds doc/dac_core.png
-	$(PYTHON_EXE) layout/clock_osc_png.py build/layout/clock_osc.gds doc/clock_osc.png
+	$(PYTHON_EXE) layout/picture.py build/layout/dac_core.gds doc/dac_core.png 1200 520
+	$(PYTHON_EXE) layout/picture.py build/layout/clock_osc.gds doc/clock_osc.png 1000
 
 rtl: $(COSIM)
 

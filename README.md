@@ -144,8 +144,9 @@ Run the shortest bench of each block at the crossings of the ranges, outside CI:
 | `rtl/` | sequencer, its clock gate, the code stream writer and the co-simulation wrappers |
 | `model/` | real-number SystemVerilog model of the channel, one module a block, and the block decks that characterise it (`model/decks/`) |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, the flow script and the bench that times, routes and powers it |
-| `layout/` | Magic scripts that draw the reference buffer and the DAC core, their shared drawing primitives, and the script for the core's picture |
+| `layout/` | Magic scripts that draw the reference buffer, the DAC core and the oscillator, their shared drawing primitives, and the script that draws their pictures |
 | `crossings/` | the configuration that `make crossings` runs at the crossings of the ranges |
+| `records/` | the configuration of long runs outside CI whose results are recorded (`make measure-clock`) |
 | `impel/` | extraction of admittance from the code stream, bench post-processing, the model's characterisation and sweep, and the agreement bench |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | configurations (the channel, the drawn reference buffer, the drawn core and the crossing rows), the locked limits and the open items |
