@@ -223,6 +223,63 @@ The sequencer is verified in Icarus by a self-checking testbench (``benches/sequ
 
 The sequencer is synthesised, placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (``flow/``). The flow repairs setup and hold at the ss_n40C_1v60 and ff_n40C_1v95 corners against the 1.2288 MHz run clock. Each of the three clock gates (step counter, SAR and result registers) is mapped to the library's integrated clock gate sky130_fd_sc_hd__dlclkp_1, whose latch holds the enable while CLK is high, so the gated registers receive only whole clock pulses. Only the reset synchroniser, the start detector, the step prescaler and the run state see every clock edge, and the other 63 of the 74 registers are clocked only while their block works. The routed block is timed on the flow's parasitics one corner at a time with a 5 % derate. Its supply current is taken at tt_025C_1v80 from a gate-level simulation of one measurement at BAND = 3, with comparator decisions drawn from a fixed-seed LFSR.
 
+On-chip clock
+-------------
+
+With CLK_SEL high the sequencer runs from the RC relaxation oscillator ``clock_osc`` in place of the bench's CLK, divides it by DIV + 1 for the stimulus, and reports over DOUT the number of its clock cycles in 64 periods of REF (32.768 kHz), so that each measurement names the frequency it was made at. The oscillator charges two 6.4 um by 6.4 um MIM capacitors in turn from a mirror of the current of a 10 Mohm res_high_po divider, and each of two comparators compares its capacitor with one tap of the same divider. The half period is then the capacitor times the resistance below the tap, and the supply cancels to first order. TRIM picks one of 64 taps, spaced in geometric steps of 1.05 %, through a tree of NMOS switches that carries no DC current. An SR latch holds the state, and a capacitor is reset, and its comparator's tail switched off, only once both latch outputs have crossed.
+
+The figures below come from ``signoff run signoff/clock_osc.toml`` on the schematic, in the run made just before commit f4ec60e, whose circuit and decks are the same (that commit moved the trim search's measurement window to the last 3 us of each code's slot). The layout is not signed off yet (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Worst
+     - Where
+     - Limit
+   * - Frequency at the nominal code (32)
+     - 1.2358 MHz
+     - tt
+     - 1.2288 MHz plus or minus 5 %
+   * - Frequency at code 32 over 0 to 70 C and 1.62 to 1.98 V
+     - 1.2007 to 1.2637 MHz (2.9 %)
+     - hot_low, cold_high
+     - 5 % between the ends
+   * - Duty cycle
+     - 49.84 %
+     - tt
+     - 45 to 55 %
+   * - Supply current
+     - 1.154 uA
+     - tt
+     - at most 1.5 uA (aim 1.0)
+   * - Ramp through the threshold to the latch's edge
+     - 19.21 ns
+     - tt
+     - at most 20.35 ns
+   * - Start-up from EN, and from VDD with EN
+     - 10.35 us, 6.65 us
+     - slow
+     - at most 20 us
+   * - Trim error at the code found
+     - 0.49 %
+     - hot_high
+     - at most 1 %
+   * - Trim span
+     - 1.955
+     - fast
+     - at least 1.8
+   * - Found code from either end
+     - 5 codes
+     - fast
+     - at least 2
+   * - Largest trim step
+     - 28.5 % (missed)
+     - tt
+     - at most 1.2 %
+
+The trim search steps TRIM through every code in one transient. A few codes (14, 23, 28 and 57 at tt) read about 27 % fast, as if one extra cycle fell in their window, while their neighbours step by 0.8 to 1.2 %. This is open.
+
 Plots
 -----
 
