@@ -242,7 +242,7 @@ The figures below come from ``signoff run signoff/clock_osc.toml`` on the schema
      - tt
      - 1.2288 MHz plus or minus 5 %
    * - Frequency at code 32 over 0 to 70 C and 1.62 to 1.98 V
-     - 1.2007 to 1.2637 MHz (2.9 %)
+     - 1.2007 to 1.2637 MHz (5.13 %, missed)
      - hot_low, cold_high
      - 5 % between the ends
    * - Duty cycle
@@ -278,7 +278,7 @@ The figures below come from ``signoff run signoff/clock_osc.toml`` on the schema
      - tt
      - at most 1.2 %
 
-The trim search steps TRIM through every code in one transient. A few codes (14, 23, 28 and 57 at tt) read about 27 % fast, as if one extra cycle fell in their window, while their neighbours step by 0.8 to 1.2 %. This is open.
+The trim search steps TRIM through every code in one transient. A few codes (14, 23, 28 and 57 at tt) read about 27 % fast, as if one extra cycle fell in their window, while their neighbours step by 0.8 to 1.2 %. This is open, and so is the drift between the supply and temperature ends, 0.13 % over its limit.
 
 Plots
 -----
