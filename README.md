@@ -23,23 +23,23 @@ IMPEL is a filterless impedance-spectroscopy channel in SKY130 for a contact-len
 
 ## Results
 
-The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 47355d4 on 2026-12-23. That configuration ended SIGNOFF PASS, as did the three others in `signoff/`. The whole of `.ci/run` took 1586 s on 8 cores, of which the channel bench took 19 to 21 minutes a corner under the parallel load.
+The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 850f9dc on 2026-12-23. That configuration ended SIGNOFF PASS, as did crossings, dac_core and dac_refbuf; signoff/clock_osc.toml ended SIGNOFF OPEN with every failure on `signoff/pending`. The whole of `.ci/run` took 1605 s on 8 cores. With CLK_SEL low the locked figures moved only by what the extra START flop explains: the whole measurement starts one clock later, which moved the typical magnitude error from 0.66 % to 0.69 %. The figures in the paragraphs below the table are still those of the run of commit 47355d4.
 
 Every transistor row simulates the C-only extraction of the drawn reference buffers and DAC core. The other blocks are still simulated from their schematics with estimated wire loads, so signoff marks those rows "met on the schematic". The noise row is the .noise estimate of the specification. The model rows come from the real-number model in `model/`, whose parameters the model bench takes from block simulations at the same corner on the same netlists. The logic rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Magnitude error at 2.4 kHz, typical corner | at most 3 | 0.66254 | % | tt | 0.66254 | 0.66254 | met on the schematic |
-| Phase error at 2.4 kHz, typical corner | at most 3 | 0.57355 | deg | tt | 0.57355 | 0.57355 | met on the schematic |
-| Magnitude error at 2.4 kHz, every corner | at most 5 | 0.66254 | % | tt | 0.189 | 0.66254 | met on the schematic |
-| Phase error at 2.4 kHz, every corner | at most 5 | 0.95204 | deg | slow | 0.57355 | 0.95204 | met on the schematic |
-| Magnitude error at 2.4 kHz, every corner (stretch) | at most 2 | 0.66254 | % | tt | 0.189 | 0.66254 | met on the schematic (stretch) |
-| Worst of harmonics 2 to 7 across the electrodes | at most -40 | -52.74 | dBc | fast | -52.89 | -52.74 | met on the schematic |
-| Worst of harmonics 2 to 7 across the electrodes, mismatch run | at most -40 | -51.89 | dBc | tt sample 7 | -54.08 | -51.89 | met on the schematic |
-| DC across the electrodes, mismatch run | at most 10 | 5.95 | mV | tt sample 6 | 0.1201 | 5.95 | met on the schematic |
+| Magnitude error at 2.4 kHz, typical corner | at most 3 | 0.69234 | % | tt | 0.69234 | 0.69234 | met on the schematic |
+| Phase error at 2.4 kHz, typical corner | at most 3 | 0.76433 | deg | tt | 0.76433 | 0.76433 | met on the schematic |
+| Magnitude error at 2.4 kHz, every corner | at most 5 | 0.69234 | % | tt | 0.48356 | 0.69234 | met on the schematic |
+| Phase error at 2.4 kHz, every corner | at most 5 | 0.95175 | deg | slow | 0.6937 | 0.95175 | met on the schematic |
+| Magnitude error at 2.4 kHz, every corner (stretch) | at most 2 | 0.69234 | % | tt | 0.48356 | 0.69234 | met on the schematic (stretch) |
+| Worst of harmonics 2 to 7 across the electrodes | at most -40 | -52.73 | dBc | fast | -52.9 | -52.73 | met on the schematic |
+| Worst of harmonics 2 to 7 across the electrodes, mismatch run | at most -40 | -51.87 | dBc | tt sample 7 | -54.06 | -51.87 | met on the schematic |
+| DC across the electrodes, mismatch run | at most 10 | 5.952 | mV | tt sample 6 | 0.1201 | 5.952 | met on the schematic |
 | Input-referred current noise, 100 Hz to 10 kHz | at most 200 | 133.43 | pA | slow temp=70 | 133.43 | 133.43 | met on the schematic |
-| Mean supply current over a measurement | at most 20 | 7.4387 | uA | tt | 7.4387 | 7.4387 | met on the schematic |
-| Mean supply current over a measurement (stretch) | at most 10 | 7.4387 | uA | tt | 7.4387 | 7.4387 | met on the schematic (stretch) |
+| Mean supply current over a measurement | at most 20 | 7.4388 | uA | tt | 7.4388 | 7.4388 | met on the schematic |
+| Mean supply current over a measurement (stretch) | at most 10 | 7.4388 | uA | tt | 7.4388 | 7.4388 | met on the schematic (stretch) |
 | Integrator output range about Vcom, each side | at least 0.5 | 0.7661 | V | slow | 0.7661 | 0.8997 | met on the schematic |
 | Least integrator swing of any band at its top frequency, on the model | at least 0.1 | 0.20188 | V | slow | 0.20188 | 0.25431 | met on the schematic |
 | Phase margin of the DAC reference buffers | at least 45 | 55.203 | deg | fast | 55.203 | 62.739 | met |
@@ -48,23 +48,24 @@ Every transistor row simulates the C-only extraction of the drawn reference buff
 | Phase margin of the integrator op-amp, reset and integrating | at least 45 | 64.9 | deg | fast | 64.9 | 78.236 | met on the schematic |
 | Magnitude error over 100 Hz to 2.4 kHz, on the model | at most 5 | 1.7651 | % | fast | 1.4023 | 1.7651 | met on the schematic |
 | Phase error over 100 Hz to 2.4 kHz, on the model | at most 5 | 1.0955 | deg | tt | 0.79392 | 1.0955 | met on the schematic |
-| Recovered magnitude, model against transistors at 2.4 kHz | at most 2 | 0.14484 | % | tt | 0.14484 | 0.14484 | met on the schematic |
+| Recovered magnitude, model against transistors at 2.4 kHz | at most 2 | 0.14453 | % | tt | 0.14453 | 0.14453 | met on the schematic |
 | Self-checking sequencer bench around the model | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 405.35 | ns | tt | 405.35 | 405.35 | met |
-| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.0702 | ns | tt | 0.0702 | 0.0702 | met |
+| Worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 405.36 | ns | tt | 405.36 | 405.36 | met |
+| Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1314 | ns | tt | 0.1314 | 0.1314 | met |
 | Detailed-routing violations of the sequencer | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Conveyor residual output current, mismatch run at every corner | at most 0.8 | 0.77462 | nA | fast sample 13 | 0.024707 | 0.77462 | met on the schematic |
-| Worst of harmonics 2 to 7 across the electrodes, mismatch run at slow and fast | at most -40 | -51.81 | dBc | fast sample 7 | -54.13 | -51.81 | met on the schematic |
-| DC across the electrodes, mismatch run at slow and fast | at most 10 | 6.58 | mV | fast sample 6 | 0.2143 | 6.58 | met on the schematic |
+| Worst of harmonics 2 to 7 across the electrodes, mismatch run at slow and fast | at most -40 | -51.83 | dBc | fast sample 7 | -54.14 | -51.83 | met on the schematic |
+| DC across the electrodes, mismatch run at slow and fast | at most 10 | 6.586 | mV | fast sample 6 | 0.2153 | 6.586 | met on the schematic |
 | Receive-path lag at 2.4 kHz | at most 0.5 | 0.35886 | deg | slow | 0.28973 | 0.35886 | met on the schematic |
 | Phase margin of the conveyor's mirror and follower loop, least and most signal current | at least 45 | 58.373 | deg | fast | 58.373 | 64.482 | met on the schematic |
-| Worst departure of the four dither thresholds from quarter-LSB steps | at most 0.1 | 0.044842 | LSB | fast | 0.014985 | 0.044842 | met on the schematic |
-| Recovered phase of the reference resistor, which must read 0 deg | at most 5 | 0.55478 | deg | slow | 0.40854 | 0.55478 | met on the schematic |
+| Worst departure of the four dither thresholds from quarter-LSB steps | at most 0.1 | 0.038994 | LSB | fast | 0.0086957 | 0.038994 | met on the schematic |
+| Recovered phase of the reference resistor, which must read 0 deg | at most 5 | 0.55448 | deg | slow | 0.40858 | 0.55448 | met on the schematic |
 | StrongARM comparator offset, mismatch run at every corner | at most 2 | 1.6002 | mV | fast sample 13 | 2.6048e-05 | 1.6002 | met on the schematic |
 | Comparator threshold rising against falling, mismatch run at every corner | at most 0.1 | 0.044592 | LSB | slow sample 1 | 0.0016391 | 0.044592 | met on the schematic |
 | Comparator decision time at a quarter LSB past its threshold, mismatch run at every corner | at most 300 | 74.411 | ns | slow sample 6 | 30.33 | 74.411 | met on the schematic |
-| Sequencer supply current over a measurement at its run clock, from the flow (the plan's budget) | at most 1 | 1.1885 | uA | tt | 1.1885 | 1.1885 | missed (stretch) |
+| Sequencer supply current over a measurement at its run clock, from the flow (the plan's budget) | at most 1 | 0.8795 | uA | tt | 0.8795 | 0.8795 | met (stretch) |
+| Sequencer supply current over a measurement on the oscillator at DIV 0, count included, from the flow (the plan's budget) | at most 1.6 | 1.1912 | uA | tt | 1.1912 | 1.1912 | met (stretch) |
 
 The only row missed is the stretch row on the sequencer's current, which holds the flow's estimate (1.19 uA) to the plan's budget of 1.0 uA and gates nothing. The goal `channel_and_sequencer_ua` sums the analog and the sequencer's current to 8.63 uA, against the specification's 20 uA and below its 10 uA stretch. `doc/datasheet.rst` gives each row at each corner with the schematic and extracted figures side by side, the supply current by block, and the plots.
 
