@@ -5,9 +5,7 @@ IMPEL sequencer on the on-chip clock: the first DAC steps of a measurement again
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-* nominal trim code
-.param trim=32
-.func trim_bit(k) {vdd * (floor(trim / 2**k) - 2 * floor(trim / 2**(k+1)))}
+.include $ROOT/benches/clock_source.spice
 
 * bench sensor on one rig
 rser drv_s sensor_mid 100
@@ -18,33 +16,10 @@ xsensor drv_s sns_s cmp_s
 + s_sel4 s_sel3 s_sel2 s_sel1 s_sel0 s_int_rst s_band_en2 s_band_en1 s_band_en0 s_track
 + s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk rig
 
-* oscillator on its own supply, enabled before reset is released
-vosc vosc 0 {vdd}
-ven en_src 0 pwl(0 0 1u 0 1.02u {vdd})
-ren en_src en 1k
-vtrim5 t5_src 0 {trim_bit(5)}
-vtrim4 t4_src 0 {trim_bit(4)}
-vtrim3 t3_src 0 {trim_bit(3)}
-vtrim2 t2_src 0 {trim_bit(2)}
-vtrim1 t1_src 0 {trim_bit(1)}
-vtrim0 t0_src 0 {trim_bit(0)}
-rtrim5 t5_src t5 1k
-rtrim4 t4_src t4 1k
-rtrim3 t3_src t3 1k
-rtrim2 t2_src t2 1k
-rtrim1 t1_src t1 1k
-rtrim0 t0_src t0 1k
-xosc vosc 0 en t5 t4 t3 t2 t1 t0 osc clock_osc
-cosc osc 0 10f
-
-* reference clock from the reader, 32.768 kHz
-vref ref_src 0 pulse(0 {vdd} 2u 5n 5n {0.5/32768 - 5n} {1/32768})
-rref ref_src ref 1k
 vcmp_r cmp_r 0 0
 
 * The oscillator's edges enter the co-simulation through a bridge with set edges, so each
 * one is a breakpoint; the deck therefore runs only the first steps of a measurement.
-.model clock_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n
 .model sequencers d_cosim delay=500n simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/impel_cosim_osc.vvp" "+output_delay_ps:500000"
 + "+codes_sensor:codes_sensor.txt" "+codes_reference:codes_reference.txt"]

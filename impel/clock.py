@@ -57,10 +57,9 @@ def frequency_and_duty(times, volts, level):
     rises = edges(times, volts, level)
     falls = edges(times, volts, level, rising=False)
     period = settled_period(rises)
-    first = rises[-FINAL_PERIODS - 1]
     highs = [fall - rise for rise in rises[-FINAL_PERIODS - 1:-1]
              for fall in falls[(falls > rise) & (falls < rise + period)][:1]]
-    if len(highs) != FINAL_PERIODS or first < times[0]:
+    if len(highs) != FINAL_PERIODS:
         raise ClockError("a period without its falling edge")
     return 1 / period, float(np.mean(highs)) / period
 
