@@ -112,13 +112,25 @@ The analog channel (``impel_channel``, ``spice/impel_channel.spice``) and the se
      - Function
    * - CLK
      - input
-     - 512 times the stimulus frequency, at most 1.2288 MHz
+     - bench clock, 512 (DIV + 1) times the stimulus frequency, at most 1.2288 MHz
+   * - OSC
+     - input
+     - from clock_osc, used in place of CLK while CLK_SEL is high
+   * - CLK_SEL
+     - input
+     - 0 selects CLK, 1 selects OSC; changed only while RST_N is low
    * - RST_N
      - input
-     - asynchronous assert, synchronous release
+     - asynchronous assert, synchronous release; with CLK_SEL high, held low for at least 20 us after the oscillator's EN rises
    * - START
      - input
-     - a rising edge starts a measurement; ignored while one runs
+     - asynchronous, through two flops; a rising edge starts a measurement, ignored while one runs; high for at least two clock periods and low for at least two before the next rising edge
+   * - DIV[4:0]
+     - input
+     - stimulus divider, f0 = f_clock / (512 (DIV + 1)), taken at START
+   * - REF
+     - input
+     - 32.768 kHz from the reader, asynchronous; the clock is counted over 64 of its periods
    * - BAND[1:0]
      - input
      - band, held through a measurement
@@ -133,10 +145,10 @@ The analog channel (``impel_channel``, ``spice/impel_channel.spice``) and the se
      - last code, valid with DVALID
    * - DVALID
      - output
-     - high for one clock after each conversion
+     - high for DIV + 1 clocks after each conversion and with each count word
    * - QIDX[2:0]
      - output
-     - sample V0 to V4 of the code on DOUT
+     - sample V0 to V4 of the code on DOUT; 5 and 6 for the low and high byte of the clock count (CLK_SEL high only)
    * - DONE
      - output
      - high from the end of a measurement until the next START

@@ -188,6 +188,9 @@ Enable net merged with the port
 Set pulse cut short
    At the fast corner and at some trim codes the latch fell back after a decision and gave an extra cycle of about 105 ns. The capacitor's reset and its comparator's turn-off followed q, which rose through three series PMOS devices, so they removed the set input before qb had fallen. Each capacitor is now reset, and its comparator turned off, only once q and qb have both crossed (a NOR of qb and the inverse of q), when the latch can no longer fall back.
 
+Set pulse with no margin
+   With 50 ps steps the set pulse still outlasted the latch's flip by only about 0.4 ns at tt and 0.5 ns at slow, because the NOR that starts the reset read the raw qb with a high threshold and began the reset while the latch was still regenerating. With 2 ns steps ngspice crossed the whole chain in one step, left the latch half flipped, and the trim search counted the runt that followed as a cycle. The NORs now read q and qb through a buffer whose first inverter is L 2, so the reset starts only once the latch has settled. The set pulse now outlasts the flip by 2.2 ns at tt, 3.6 ns at slow and 1.5 ns at fast (code 32, 50 ps steps).
+
 Layout wiring on the timing and comparator nets
    The first layout routed every net of the core in one channel across the cell. Its extraction ran at 0.922 MHz against 1.237 MHz on the schematic, with a 56.7 ns decision, because ca and cb carried about 21 fF each and the comparator nodes 14 to 39 fF. A second floor plan with one tile per comparator gave 0.909 MHz and 41.8 ns, with ca at 18.3 fF, because the timing capacitors still reach their switches across a 13-track channel. Both passes were drawn before the set-pulse fix above.
 

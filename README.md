@@ -103,11 +103,12 @@ An RC relaxation oscillator (`clock_osc`, `xschem/clock_osc.sch`) can clock the 
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK_SEL | input | 0: CLK from the bench; 1: the oscillator. Changed only while RST_N is low |
-| EN | oscillator input | oscillator on; tied to CLK_SEL in the product |
+| CLK_SEL | input | 0: CLK from the bench; 1: the oscillator. Changed only while RST_N is low, because the clock mux is not glitch-free |
+| EN | oscillator input | oscillator on; tied to CLK_SEL in the product. RST_N is held low for at least 20 us after EN rises, the start-up time of the oscillator |
 | TRIM[5:0] | oscillator input | threshold tap, 64 codes in steps of 1.05 %, nominal code 32 |
 | OSC | oscillator output | clock to the sequencer's OSC input |
-| DIV[4:0] | input | f0 = f_clock / (512 (DIV + 1)), taken at START |
+| DIV[4:0] | input | f0 = f_clock / (512 (DIV + 1)), taken at START. DVALID is then high for DIV + 1 clocks |
+| START | input | asynchronous, through two flops: high for at least two clock periods (1.7 us on the oscillator) and low for at least two before the next rising edge |
 | REF | input | 32.768 kHz from the reader, asynchronous |
 | COUNT[15:0] | on DOUT | clock cycles in 64 REF periods: QIDX 5 carries COUNT[7:0] and QIDX 6 carries COUNT[15:8], after the last sample and before DONE, only with CLK_SEL high (0 if REF did not run) |
 
