@@ -191,6 +191,9 @@ Set pulse cut short
 Set pulse with no margin
    With 50 ps steps the set pulse still outlasted the latch's flip by only about 0.4 ns at tt and 0.5 ns at slow, because the NOR that starts the reset read the raw qb with a high threshold and began the reset while the latch was still regenerating. With 2 ns steps ngspice crossed the whole chain in one step, left the latch half flipped, and the trim search counted the runt that followed as a cycle. The NORs now read q and qb through a buffer whose first inverter is L 2, so the reset starts only once the latch has settled. The set pulse now outlasts the flip by 2.2 ns at tt, 3.6 ns at slow and 1.5 ns at fast (code 32, 50 ps steps).
 
+Charge mirror on the supply
+   At code 32 the frequency rose by 3.2 % from 1.62 to 1.98 V at 0 C, and the drift between the supply and temperature ends was 5.07 % of the typical frequency. Half of the rise was the comparators, whose tails follow the divider current, and half was the charge mirror. Its diode sits at one source-gate voltage while the chargers sat at VDD less the ramp, so the chargers' drain-induced barrier lowering added current as VDD rose. A cascode with its gate on the divider's top tap (tap0, about 0.45 V below the diode's gate) now holds the chargers' drains near the diode's. The rise from 1.62 to 1.98 V fell to 2.6 % at 0 C and the drift to 4.25 % (schematic, code 32, 0.1 ns steps, each run started from a settled operating point). The frequency at code 32 fell by 3.2 %, which the timing capacitors' size takes back.
+
 Layout wiring on the timing and comparator nets
    The first layout routed every net of the core in one channel across the cell. Its extraction ran at 0.922 MHz against 1.237 MHz on the schematic, with a 56.7 ns decision, because ca and cb carried about 21 fF each and the comparator nodes 14 to 39 fF. A second floor plan with one tile per comparator gave 0.909 MHz and 41.8 ns, with ca at 18.3 fF, because the timing capacitors still reach their switches across a 13-track channel. Both passes were drawn before the set-pulse fix above.
 
