@@ -115,7 +115,7 @@ proc dummy_sheet {name} {
 
 # metal3 tracks; two nets never share a stretch of one
 set tracks {}
-proc track {net y x1 x2} {
+proc track {net y x1 x2 {width 0.5}} {
     global tracks
     set low [expr {min($x1, $x2) - 0.25}]
     set high [expr {max($x1, $x2) + 0.25}]
@@ -126,13 +126,13 @@ proc track {net y x1 x2} {
         error "track of $net at $y runs into $other_net"
     }
     lappend tracks [list $net $y $low $high]
-    hwire metal3 $low $high $y 0.5
+    hwire metal3 $low $high $y $width
 }
 
 # divider: the top units, the 63 tap segments and the base units as bars in
 # series, joined alternately at the top and the bottom
 set tree_x 0.0
-set timing_cap 5.5
+set timing_cap 5.75
 set pitch 2.46
 set band_pitch 6.0
 set segments {64.5 63.82 63.14 62.48 61.82 61.16 60.52 59.88 59.25 58.62 58 57.39 56.78 56.18 55.59 55
@@ -328,8 +328,6 @@ set middle {
     {MLQPC pfet_01v8 1.26 0.15 1 lq_m2 q qb} {MLQNC nfet_01v8 0.42 0.15 1 VSS q qb}
     {MO1P pfet_01v8 0.84 0.15 1 VDD ob q} {MO1N nfet_01v8 0.42 0.15 1 VSS ob q}
     {MO2P pfet_01v8 2 0.15 1 VDD OSC ob} {MO2N nfet_01v8 1 0.15 1 VSS OSC ob}
-    {MC pfet_01v8_lvt 1 4 2 VDD src_mirror vp} {}
-    {MCC pfet_01v8_lvt 1 1 1 src_mirror src tap0} {}
     {MLQBPA pfet_01v8 1.26 0.15 1 VDD mlqb_mid seta} {MLQBNA nfet_01v8 0.84 0.15 1 VSS qb seta}
     {MLQBPB pfet_01v8 1.26 0.15 1 mlqb_mid qb q} {MLQBNB nfet_01v8 0.42 0.15 1 qb VSS q}
     {MOFB2P pfet_01v8 0.84 0.15 1 offb VDD offb_b} {MOFB2N nfet_01v8 0.42 0.15 1 offb VSS offb_b}
@@ -342,9 +340,11 @@ set middle {
     {MQBNP pfet_01v8 0.84 0.15 1 qbn VDD qb} {MQBNN nfet_01v8 0.42 0.15 1 qbn VSS qb}
 }
 
-# bias diode and enable inverters left of A, the divider's switch right of B
+# bias diode, charge mirror and enable inverters left of A, the divider's switch right of B
 set enable_p {
     {MD pfet_01v8_lvt 1 4 2 VDD vp vp}
+    {MC pfet_01v8_lvt 1 4 2 VDD src_mirror vp}
+    {MCC pfet_01v8_lvt 1 1 1 src_mirror src tap0}
     {MPU pfet_01v8 0.42 0.15 1 VDD vp en_buf}
     {MIEP pfet_01v8 0.84 0.15 1 VDD enb EN}
     {MIE2P pfet_01v8 0.84 0.15 1 VDD en_buf enb}
@@ -393,7 +393,7 @@ proc row {specs x y side gap} {
 }
 
 set core {}
-set core_top -14.0
+set core_top -18.0
 set vdd_rail [expr {$core_top - 0.265}]
 
 # nets inside a block run in the channel; nets between blocks run in a band
@@ -402,25 +402,24 @@ set vdd_rail [expr {$core_top - 0.265}]
 set channel_tracks {
     {ca cb qn ob qbn}
     {mca_source mca_o1 mcb_o1 mcb_source qdn OSC qbdn}
-    {mca_tail seta_b setb_b mcb_tail offa_b offb_b}
-    {mca_n2 cmpa cmpb mcb_n2}
-    {mca_n1 mcb_n1}
+    {mca_tail mcb_tail offa_b offb_b}
+    {mca_n2 qd mcb_n2}
+    {mca_n1 qbd mcb_n1}
 }
 set band_tracks {
     {q}
-    {qb}
-    {seta}
-    {setb}
-    {src}
-    {offa offb}
-    {reseta resetb}
-    {EN qd}
-    {qbd}
     {enb}
+    {qb}
+    {offa offb}
+    {seta}
+    {reseta resetb}
+    {setb}
+    {EN}
+    {src}
+    {en_buf}
     {vth}
     {tap0 div_bottom}
     {vp}
-    {en_buf}
 }
 set channel_high [expr {$core_top - 4.6}]
 set index 0
@@ -434,7 +433,7 @@ set vss_rail [expr {$core_base + 0.265}]
 set index 0
 foreach nets $band_tracks {
     foreach net $nets {
-        set track_y($net) [expr {$core_top + 0.6 + 0.8 * $index}]
+        set track_y($net) [expr {$core_top + 0.6 + 1.2 * $index}]
         lappend band_nets $net
     }
     incr index
@@ -489,6 +488,8 @@ foreach spec $core {
             # joined to MRA's strip in metal2, so that ca has a single riser like cb
             lassign [terminal MRA2 1 $inset] x y
             hwire metal2 $x [expr {$device(MRA,cx) - $device(MRA,hw) + $inset}] $y 0.32
+        } elseif {$net in {cmpa cmpb seta_b setb_b}} {
+            continue
         } elseif {$net in $links} {
             set x [expr {[strip_x $name $k] + ($k ? 0.045 : -0.045)}]
             square metal1 $x $device($name,dy) 0.32
@@ -501,12 +502,52 @@ foreach spec $core {
             lappend points($net) [list {*}$point $layer]
         }
     }
+    if {$gate in {cmpa cmpb seta_b setb_b}} continue
     set point [terminal $name gate $inset]
     if {$gate in $band_nets} {set layer metal4}
     lappend points($gate) [list {*}$point $layer]
 }
 foreach net $links {
     hwire metal2 {*}$link_x($net) $link_y($net) 0.32
+}
+
+# comparator outputs by hand in metal2, with one column across the channel
+# at the buffer's pmos gate, because every fF here adds 1.6 ns of decision delay
+foreach {out off buffer_n load buffer_p side} {MCAN4 MCAN5 MBA1N MCAP4 MBA1P 1 MCBN4 MCBN5 MBB1N MCBP4 MBB1P -1} {
+    set inner [expr {$side > 0 ? 1 : 0}]
+    set y $device($off,dy)
+    set x_out [expr {[strip_x $out $inner] + $side * 0.045}]
+    set x_off [expr {[strip_x $off [expr {1 - $inner}]] - $side * 0.045}]
+    foreach x [list $x_out $x_off] {
+        square metal1 $x $y 0.32
+        square metal2 $x $y 0.32
+        square via1 $x $y 0.26
+    }
+    hwire metal2 $x_out $x_off $y 0.32
+    lassign [terminal $buffer_n gate 0] x_gate y_gate
+    lassign [terminal $buffer_p gate 0] x_column y_top
+    set y_join [expr {$y + 0.5}]
+    vwire metal2 $x_off $y $y_join 0.3
+    hwire metal2 $x_off $x_column $y_join 0.3
+    vwire metal2 $x_column $y_join $y_top 0.3
+    hwire metal2 $x_column $x_gate $y_gate 0.46
+    lassign [terminal $load $inner 0.45] x_drain y_drain
+    vwire metal2 $x_drain $y_drain $y_top 0.3
+    hwire metal2 $x_drain $x_column $y_top 0.3
+}
+
+# buffer outputs alike, with the column at the second buffer's pmos gate
+foreach {first second first_n second_n side} {MBA1P MBA2P MBA1N MBA2N 1 MBB1P MBB2P MBB1N MBB2N -1} {
+    set inner [expr {$side > 0 ? 1 : 0}]
+    lassign [terminal $first $inner 0.45] x_drain y_drain
+    lassign [terminal $second gate 0] x_column y_top
+    vwire metal2 $x_drain $y_drain $y_top 0.3
+    hwire metal2 $x_drain $x_column $y_top 0.3
+    lassign [terminal $first_n $inner 0.355] x_drain y_drain
+    lassign [terminal $second_n gate 0] x_gate y_gate
+    hwire metal2 $x_drain $x_column $y_drain 0.3
+    vwire metal2 $x_column $y_drain $y_top 0.3
+    hwire metal2 $x_column $x_gate $y_gate 0.46
 }
 
 # channel
@@ -529,7 +570,13 @@ foreach net [array names points] {
         }
         lappend xs $x
     }
-    track $net $track_y($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    track $net $track_y($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.3
+
+    # via pads closer than their spacing leave a notch in the thin track, so fill it
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.8} {hwire metal3 $a $b $track_y($net) 0.5}
+    }
 }
 rect nwell $left_x [expr {$core_top - 4.2}] $b_end $core_top
 hwire metal1 $vdd_x $b_end $vdd_rail 0.29
