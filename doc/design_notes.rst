@@ -189,7 +189,10 @@ Set pulse cut short
    At the fast corner and at some trim codes the latch fell back after a decision and gave an extra cycle of about 105 ns. The capacitor's reset and its comparator's turn-off followed q, which rose through three series PMOS devices, so they removed the set input before qb had fallen. Each capacitor is now reset, and its comparator turned off, only once q and qb have both crossed (a NOR of qb and the inverse of q), when the latch can no longer fall back.
 
 Set pulse with no margin
-   With 50 ps steps the set pulse still outlasted the latch's flip by only about 0.4 ns at tt and 0.5 ns at slow, because the NOR that starts the reset read the raw qb with a high threshold and began the reset while the latch was still regenerating. With 2 ns steps ngspice crossed the whole chain in one step, left the latch half flipped, and the trim search counted the runt that followed as a cycle. The NORs now read q and qb through a buffer whose first inverter is L 2, so the reset starts only once the latch has settled. The set pulse now outlasts the flip by 2.2 ns at tt, 3.6 ns at slow and 1.5 ns at fast (code 32, 50 ps steps).
+   With 50 ps steps the set pulse still outlasted the latch's flip by only about 0.4 ns at tt and 0.5 ns at slow, because the NOR that starts the reset read the raw qb with a high threshold and began the reset while the latch was still regenerating. With 2 ns steps ngspice crossed the whole chain in one step, left the latch half flipped, and the trim search counted the runt that followed as a cycle. Each reset is now taken from one latch output through a delay whose slow edges start the reset (a PMOS of L 2 rising, then an NMOS of L 4 falling) and whose fast edges end it. The set pulse outlasts the flip by 2.8 ns at tt and 2.2 ns at fast (schematic, code 32, 50 ps steps).
+
+Power-up lock with both set inputs high
+   With VDD and EN rising together, the drawn oscillator's threshold was still about 0.15 V near 1 V of supply, and both capacitors crossed it within one slow reset. Both set inputs went high, the NOR latch gave q = qb = 0, both steering switches stayed on, and the reset, which needed q high and qb low, never came. Both capacitors sat at VDD for good. Each capacitor is now reset whenever its own side of the latch has settled low, so the state with both outputs low resets both capacitors, the set inputs fall and the latch resolves.
 
 Charge mirror on the supply
    At code 32 the frequency rose by 3.2 % from 1.62 to 1.98 V at 0 C, and the drift between the supply and temperature ends was 5.07 % of the typical frequency. Half of the rise was the comparators, whose tails follow the divider current, and half was the charge mirror. Its diode sits at one source-gate voltage while the chargers sat at VDD less the ramp, so the chargers' drain-induced barrier lowering added current as VDD rose. A cascode with its gate on the divider's top tap (tap0, about 0.45 V below the diode's gate) now holds the chargers' drains near the diode's. The rise from 1.62 to 1.98 V fell to 2.6 % at 0 C and the drift to 4.25 % (schematic, code 32, 0.1 ns steps, each run started from a settled operating point). The frequency at code 32 fell by 3.2 %, which the timing capacitors' size takes back.
