@@ -60,11 +60,40 @@ build/rtl/impel_cosim_osc.vvp: rtl/impel_cosim_osc.sv $(RTL) $(LOG)
 pytest:
 	$(VENV)/bin/python -m pytest -q tests
 
+# The channel's configuration holds the longest single runs, so it starts first at normal
+# priority. The others start beside it at once under nice, so they fill the cores that it
+# leaves idle and never slow its channel bench. Each writes build/logs/NAME.log, printed when
+# it ends, and the target fails once all have ended if any ended in anything but SIGNOFF PASS
+# or SIGNOFF OPEN.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_CONFIG := signoff/impel.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+CORES ?= $(shell nproc)
+LOGS := build/logs
+
 signoff: netlists rtl layout
-	@set -e; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
-	done
+	@mkdir -p $(LOGS)
+	@rm -f $(LOGS)/*.log $(LOGS)/*.status
+	@run() { \
+	  name=$$(basename $$1 .toml); \
+	  $$2 signoff run -j $(CORES) $$1 >$(LOGS)/$$name.log 2>&1; \
+	  echo $$? >$(LOGS)/$$name.status; \
+	  echo "== $$1 (exit $$(cat $(LOGS)/$$name.status))"; cat $(LOGS)/$$name.log; \
+	}; \
+	run $(MAIN_CONFIG) "" & \
+	for config in $(SIDE_CONFIGS); do run $$config "nice -n 10" & done; \
+	wait; \
+	echo "== verdicts"; failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  verdict=$$(grep '^SIGNOFF ' $(LOGS)/$$name.log 2>/dev/null | tail -n 1); \
+	  echo "$$config: $${verdict:-no verdict}"; \
+	  case "$$(cat $(LOGS)/$$name.status 2>/dev/null) $$verdict" in \
+	    "0 SIGNOFF PASS"*|"0 SIGNOFF OPEN"*) ;; \
+	    *) failed=1;; \
+	  esac; \
+	done; \
+	exit $$failed
 
 test: netlists rtl pytest signoff plots
 
@@ -72,7 +101,7 @@ test: netlists rtl pytest signoff plots
 PLOT_LABEL ?= signoff run of commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 plots:
-	$(VENV)/bin/python doc/plots.py --spec build/signoff/impel/spec --out build/plots --label "$(PLOT_LABEL)"
+	$(VENV)/bin/python doc/plots.py --spec build/signoff/impel/spec --clock build/signoff/clock_osc/spec --out build/plots --label "$(PLOT_LABEL)"
 
 # the sequencer through the stock flow alone, as the flow bench runs it
 flow:
@@ -82,10 +111,16 @@ flow:
 measure: netlists rtl layout
 	signoff sim signoff/impel.toml channel --corner tt
 
-# the whole channel on the on-chip clock at tt, against the sensor at the counted frequency, outside CI
+# the whole channel at tt on a clean clock at the oscillator bench's frequency, with the
+# sequencer's count checked against it, outside CI
 measure-clock: netlists rtl layout
 	@mkdir -p build/records
-	signoff sim records/impel_records.toml clock_channel --corner tt \
+	signoff sim signoff/clock_osc.toml clock_osc --corner tt --out build/records/clock_osc \
+	  >build/records/clock_osc.log 2>&1 || { cat build/records/clock_osc.log; exit 1; }
+	@mhz=$$(sed -n 's/^frequency_mhz = //p' build/records/clock_osc/spec/clock_osc/tt/command.log); \
+	  test -n "$$mhz" || { echo "no frequency_mhz from the oscillator bench"; exit 1; }; \
+	  echo "clock: $$mhz MHz from build/records/clock_osc"; \
+	  signoff sim records/impel_records.toml clock_channel --corner tt --at osc_hz=$${mhz}e6 \
 	  --out build/records/clock_channel >build/records/clock_channel.log 2>&1; \
 	  status=$$?; cat build/records/clock_channel.log; exit $$status
 

@@ -1,4 +1,4 @@
-IMPEL channel at 2.4 kHz in band 3 on the on-chip clock, on the bench sensor and on a reference resistor
+IMPEL channel at 2.4 kHz in band 3 on a clean clock at the on-chip clock's frequency, on the bench sensor and on a reference resistor
 
 .include $ROOT/spice/dac.spice
 .include $ROOT/spice/sar_adc.spice
@@ -7,6 +7,9 @@ IMPEL channel at 2.4 kHz in band 3 on the on-chip clock, on the bench sensor and
 
 * keep rref in step with the post's --reference-ohm
 .param rref=1.8meg
+
+* the oscillator bench's frequency at the corner, given by make measure-clock as --at osc_hz
+.param osc_hz=1.2288e6
 
 * bench sensor: 100 ohm in series with 20 pF parallel to 4 Mohm
 rser drv_s sensor_mid 100
@@ -26,8 +29,12 @@ xreference drv_r sns_r cmp_r
 
 .include $ROOT/benches/clock_source.spice
 
-* One co-simulation runs both sequencers from the oscillator. Every output leaves 500 ns after
-* its Verilog event, and each oscillator edge enters through a bridge with set edges.
+* OSC from a pulse source, so that no solver artefact of the oscillator reaches the sequencer
+vosc_clock osc_src 0 pulse(0 {vdd} 1u 1n 1n {0.5/osc_hz - 1n} {1/osc_hz})
+rosc_clock osc_src osc 100
+
+* One co-simulation runs both sequencers from OSC. Every output leaves 500 ns after its Verilog
+* event, and each clock edge enters through a bridge with set edges.
 .model sequencers d_cosim delay=500n simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/impel_cosim_osc.vvp" "+output_delay_ps:500000"
 + "+codes_sensor:codes_sensor.txt" "+codes_reference:codes_reference.txt"]
@@ -69,8 +76,9 @@ tran 1u 3.9m 0 0.5u
 
 * mean current of the sensor channel from START to DONE, every bench source counted
 meas tran t_done when v(s_done)=0.9 rise=1
-meas tran osc_first when v(osc)=0.9 rise=100
-meas tran osc_last when v(osc)=0.9 rise=1100
+let half = vecmax(v(osc)) / 2
+meas tran osc_first when v(osc)=$&half rise=100
+meas tran osc_last when v(osc)=$&half rise=1100
 let osc_frequency_mhz = 1000 / (osc_last - osc_first) / 1e6
 echo "osc_frequency_mhz = $&osc_frequency_mhz"
 meas tran i_vdd avg v.xsensor.vdd#branch from=12u to=t_done

@@ -23,6 +23,8 @@ SWEEP_COLUMNS = ("frequency_hz", "measured_us", "measured_deg")
 HARMONIC_LIMIT_DBC = -40
 SHOWN_PERIODS = 2
 SIZE_IN = (6.4, 3.6)
+TRIM_CODES = 64
+CLOCK_TARGET_HZ = 1.2288e6
 DPI = 100
 
 
@@ -118,9 +120,39 @@ def codes_figure(streams, label):
     return figure
 
 
+def read_trim(path):
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        codes = np.array([int(row["code"]) for row in rows])
+        frequencies = np.array([float(row["frequency_hz"]) for row in rows])
+    except KeyError as error:
+        raise ValueError(f"{path}: no column {error}") from error
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{path}: unreadable trim table ({error})") from error
+    if codes.size != TRIM_CODES or np.any(codes != np.arange(TRIM_CODES)):
+        raise ValueError(f"{path}: expected codes 0 to {TRIM_CODES - 1}")
+    return codes, frequencies
+
+
+def trim_figure(tables, label):
+    figure, axis = new_figure(label, 1)
+    for corner, (codes, frequencies) in tables.items():
+        axis.plot(codes, frequencies / 1e6, CORNERS[corner], markersize=3, fillstyle="none", label=corner)
+    axis.axhline(CLOCK_TARGET_HZ / 1e6, color="0.3", linewidth=0.8, label="1.2288 MHz")
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_xlim(-1, TRIM_CODES)
+    axis.grid(True, color="0.9")
+    axis.legend(fontsize=8)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    return figure
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="doc/plots.py")
     parser.add_argument("--spec", type=Path, required=True, help="sign-off spec folder")
+    parser.add_argument("--clock", type=Path, required=True, help="the oscillator's sign-off spec folder")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--label", required=True, help="run named in a corner of each figure")
     args = parser.parse_args(argv)
@@ -135,10 +167,13 @@ def main(argv=None):
         channel = args.spec / "channel" / "tt"
         channel_streams = {name: extract.read_stream(channel / f"codes_{name}.txt")
                            for name in ("sensor", "reference")}
+        trims = {corner: read_trim(args.clock / "clock_trim" / corner / "trim_codes.csv")
+                 for corner in CORNERS}
         figures = {
             "admittance.png": admittance_figure(sweeps, args.label),
             "electrode.png": electrode_figure(stimulus_stream, times, volts, args.label),
             "codes.png": codes_figure(channel_streams, args.label),
+            "trim.png": trim_figure(trims, args.label),
         }
     except (OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)

@@ -1,32 +1,33 @@
-"""Trim search of the on-chip clock: every code in one transient, then the code nearest 1.2288 MHz.
+"""Trim search of the on-chip clock: every code on its own, then the code nearest 1.2288 MHz.
 
-Runs as a signoff command bench. TRIM steps through the codes 0 to 63 in one ngspice run of
-clock_osc on the corner's header and netlist; each code is held for a slot, and its frequency
-is taken over the slot's last periods, after the threshold has settled.
+Runs as a signoff command bench. Each code is a short resolved run (impel.resolve) of clock_osc
+on the corner's header and netlist, started from an operating point with the threshold settled,
+and its frequency is taken over its first whole periods. One more run switches the code from
+31 to 32, the largest change of the switch tree, and gives the threshold's settling time.
 """
 
 import os
-import re
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from impel.clock import ClockError, edges, read_columns
+from impel.clock import NOMINAL_CODE, bench, corner_environment, workers
+from impel.resolve import ClockError, edges, phases, resolve
 
 TARGET_HZ = 1.2288e6
 CODES = 64
 BITS = 6
-FIRST_SLOT_S = 12e-6
-SLOT_S = 5e-6
-SETTLE_S = 2e-6
-GUARD_S = 0.1e-6
-EDGE_S = 1e-9
-ENABLE_S = 1e-6
-
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
+PERIODS = 1
+# longest period over every code and corner, with room; the fine passes stop at the last edge
+LONGEST_PERIOD_S = 1.8e-6
+SETTLE_FROM = 31
+SETTLE_SWITCH_S = 1e-6
+SETTLE_STOP_S = 10e-6
+SETTLE_WITHIN = 1e-3
+SHORTEST_PHASE = 0.25
 
 
 @dataclass
@@ -40,48 +41,17 @@ class Search:
     end_distance: int
 
 
-def schedule():
-    """Start and end of each code's slot."""
-    starts = [0.0] + [FIRST_SLOT_S + SLOT_S * (code - 1) for code in range(1, CODES)]
-    ends = starts[1:] + [starts[-1] + SLOT_S]
-    return list(zip(starts, ends))
+@dataclass
+class Code:
+    code: int
+    frequency_hz: float
+    shortest_high_s: float
+    shortest_low_s: float
+    passes: int
 
-
-def bit_source(bit, vdd):
-    """PWL of one TRIM bit over the schedule, with EDGE_S edges."""
-    points = [(0.0, 0.0)]
-    level = 0
-    for code, (start, _) in enumerate(schedule()):
-        value = (code >> bit) & 1
-        if value != level:
-            points += [(start, level * vdd), (start + EDGE_S, value * vdd)]
-            level = value
-    return " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points)
-
-
-def deck(header, netlist, vdd):
-    stop = schedule()[-1][1]
-    lines = ["clock_osc trim search", f".include {header}", f".include {netlist}",
-             ".option method=gear", f"vdd vdd 0 {vdd}",
-             f"ven en_src 0 pwl(0 0 {ENABLE_S} 0 {ENABLE_S + 20e-9} {vdd})", "ren en_src en 1k"]
-    for bit in range(BITS):
-        lines += [f"vtrim{bit} t{bit}_src 0 pwl({bit_source(bit, vdd)})", f"rtrim{bit} t{bit}_src t{bit} 1k"]
-    lines += ["xdut vdd 0 en t5 t4 t3 t2 t1 t0 osc clock_osc", "cload osc 0 20f",
-              ".control", "save osc", f"tran 2n {stop:.9g}", "wrdata trim.txt v(osc)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def code_frequencies(times, volts, level, slots):
-    """Mean frequency of each slot over its last SLOT_S - SETTLE_S, clear of the next code's
-    edge by GUARD_S; the first slot, which holds the start-up, is measured the same way."""
-    rises = edges(times, volts, level)
-    frequencies = []
-    for code, (start, end) in enumerate(slots):
-        inside = rises[(rises >= end - SLOT_S + SETTLE_S) & (rises <= end - GUARD_S)]
-        if inside.size < 2:
-            raise ClockError(f"code {code}: fewer than two rising edges in its slot")
-        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(frequencies)
+    @property
+    def shortest_share(self):
+        return min(self.shortest_high_s, self.shortest_low_s) * self.frequency_hz
 
 
 def search(frequencies, target_hz=TARGET_HZ):
@@ -98,37 +68,97 @@ def search(frequencies, target_hz=TARGET_HZ):
                   end_distance=min(code, CODES - 1 - code))
 
 
+def code_clock(times, volts, level, periods=PERIODS):
+    """Frequency over the first periods whole periods, and the shortest high and low phase."""
+    rises = edges(times, volts, level)
+    if rises.size < periods + 1:
+        raise ClockError(f"{rises.size} rising edges, {periods + 1} needed")
+    highs, lows = phases(times, volts, level)
+    if highs.size == 0 or lows.size == 0:
+        raise ClockError("no whole high or low phase")
+    return periods / (rises[periods] - rises[0]), float(highs.min()), float(lows.min())
+
+
+def measure_code(run, header, netlist, vdd, code, stop):
+    """One code from a settled start; the coarse pass runs to stop, or to the longest period
+    allowed if stop holds too few edges, and the fine passes end just after the last edge used."""
+    folder = run / f"code{code:02d}"
+    circuit = bench(header, netlist, vdd, codes=((0.0, code),), settled=True,
+                    title=f"clock_osc trim code {code}")
+    for length in (stop, (PERIODS + 1) * LONGEST_PERIOD_S):
+        coarse = resolve(folder, "code", circuit, length, vdd, coarse_only=True)
+        rises = edges(coarse.times, coarse["osc"], vdd / 2)
+        if rises.size >= PERIODS + 1:
+            break
+    else:
+        raise ClockError(f"code {code}: {rises.size} rising edges in the coarse pass")
+    end = min(length, rises[PERIODS] + 0.1 * (rises[PERIODS] - rises[0]) / PERIODS)
+    trace = resolve(folder, "code", circuit, end, vdd, coarse=coarse)
+    try:
+        frequency, high, low = code_clock(trace.times, trace["osc"], vdd / 2)
+    except ClockError as error:
+        raise ClockError(f"code {code}: {error}") from None
+    return Code(code, frequency, high, low, trace.passes)
+
+
+def measure_codes(run, header, netlist, vdd, count):
+    """Both end codes first at the longest length; between them the periods are interpolated
+    geometrically, as the taps are, to size each code's coarse pass."""
+    longest = (PERIODS + 1) * LONGEST_PERIOD_S
+    ends = {code: measure_code(run, header, netlist, vdd, code, longest) for code in (0, CODES - 1)}
+    first, last = 1 / ends[0].frequency_hz, 1 / ends[CODES - 1].frequency_hz
+
+    def length(code):
+        period = first * (last / first) ** (code / (CODES - 1))
+        return min(longest, (PERIODS + 0.5) * period * 1.15 + 0.2e-6)
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        middle = list(pool.map(lambda code: measure_code(run, header, netlist, vdd, code,
+                                                         length(code)), range(1, CODES - 1)))
+    return [ends[0]] + middle + [ends[CODES - 1]]
+
+
+def settling(run, header, netlist, vdd, final_period):
+    """Time from the switch of 31 to 32 to the end of the first period after which every
+    period lies within SETTLE_WITHIN of the settled one."""
+    codes = ((0.0, SETTLE_FROM), (SETTLE_SWITCH_S, NOMINAL_CODE))
+    circuit = bench(header, netlist, vdd, codes=codes, settled=True,
+                    title="clock_osc trim settling from 31 to 32")
+    trace = resolve(run / "settling", "settling", circuit, SETTLE_STOP_S, vdd)
+    rises = edges(trace.times, trace["osc"], vdd / 2)
+    rises = rises[rises > SETTLE_SWITCH_S]
+    periods = np.diff(rises)
+    off = np.nonzero(np.abs(periods / final_period - 1) > SETTLE_WITHIN)[0]
+    first_good = 0 if off.size == 0 else off[-1] + 1
+    if periods.size - first_good < 3:
+        raise ClockError("code 32 has not settled by the end of the settling run")
+    high, low = phases(trace.times, trace["osc"], vdd / 2)
+    return float(rises[first_good + 1] - SETTLE_SWITCH_S), float(min(high.min(), low.min()))
+
+
 def main():
     try:
-        run = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"trim search: {missing.args[0]} is not set; run through signoff", file=sys.stderr)
-        return 1
-
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text(SPICEINIT)
-    (run / "trim.sp").write_text(deck(header, netlist, vdd))
-    result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (run / "trim.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
-        print(f"trim search: ngspice failed, see {run / 'trim.log'}", file=sys.stderr)
-        return 1
-
-    try:
-        times, (osc,) = read_columns(run / "trim.txt", 1)
-        frequencies = code_frequencies(times, osc, vdd / 2, schedule())
+        run, header, netlist, vdd = corner_environment()
+        run.mkdir(parents=True, exist_ok=True)
+        codes = measure_codes(run, header, netlist, vdd, workers())
+        frequencies = np.array([code.frequency_hz for code in codes])
+        with open(run / "trim_codes.csv", "w") as table:
+            table.write("code,frequency_hz,shortest_high_ns,shortest_low_ns,fine_passes\n")
+            for code in codes:
+                table.write(f"{code.code},{code.frequency_hz:.7g},{code.shortest_high_s * 1e9:.4g},"
+                            f"{code.shortest_low_s * 1e9:.4g},{code.passes}\n")
+        worst = min(codes, key=lambda code: code.shortest_share)
+        if worst.shortest_share < SHORTEST_PHASE:
+            raise ClockError(f"code {worst.code} holds a phase of "
+                             f"{worst.shortest_share * 100:.1f} % of its period, under a quarter")
         found = search(frequencies)
+        settle, settle_phase = settling(run, header, netlist, vdd, 1 / frequencies[NOMINAL_CODE])
+        if settle_phase * frequencies[NOMINAL_CODE] < SHORTEST_PHASE:
+            raise ClockError("the settling run holds a phase under a quarter of the period")
     except ClockError as error:
         print(f"trim search: {error}", file=sys.stderr)
         return 1
 
-    with open(run / "trim_codes.csv", "w") as table:
-        table.write("code,frequency_hz\n")
-        for code, frequency in enumerate(frequencies):
-            table.write(f"{code},{frequency:.6g}\n")
     print(f"trim_code = {found.code}")
     print(f"trim_frequency_mhz = {found.frequency_hz / 1e6:.6g}")
     print(f"trim_error_pct = {found.error_pct:.4g}")
@@ -138,6 +168,13 @@ def main():
     print(f"trim_end_distance = {found.end_distance}")
     print(f"trim_lowest_mhz = {frequencies.min() / 1e6:.6g}")
     print(f"trim_highest_mhz = {frequencies.max() / 1e6:.6g}")
+    print(f"nominal_frequency_mhz = {frequencies[NOMINAL_CODE] / 1e6:.6g}")
+    print(f"settle_us = {settle * 1e6:.4g}")
+    print(f"shortest_high_ns = {min(code.shortest_high_s for code in codes) * 1e9:.4g}")
+    print(f"shortest_low_ns = {min(code.shortest_low_s for code in codes) * 1e9:.4g}")
+    shortest = min(worst.shortest_share, settle_phase * frequencies[NOMINAL_CODE])
+    print(f"shortest_phase_pct = {shortest * 100:.4g}")
+    print(f"fine_passes = {max(code.passes for code in codes)}")
     return 0
 
 
