@@ -200,6 +200,12 @@ Charge mirror on the supply
 Layout wiring on the timing and comparator nets
    The first layout routed every net of the core in one channel across the cell. Its extraction ran at 0.922 MHz against 1.237 MHz on the schematic, with a 56.7 ns decision, because ca and cb carried about 21 fF each and the comparator nodes 14 to 39 fF. A second floor plan with one tile per comparator gave 0.909 MHz and 41.8 ns, with ca at 18.3 fF, because the timing capacitors still reach their switches across a 13-track channel. Both passes were drawn before the set-pulse fix above.
 
+Clock bridge with two thresholds
+   The first run of the oscillator into the co-simulated sequencer read 8 clocks per DAC step against 16. The clock's bridge gave an unknown level between its two thresholds on every edge, and Verilog takes both 0 to X and X to 1 as rising edges. The clock bridge now has one threshold at VDD/2, and the step rate reads 16.000 clocks.
+
+Decisions at low supply
+   While the supply ramps, one decision of the oscillator lasts up to 390 ns, and a threshold of a few millivolts near t = 0 gives false ramp crossings. The fine windows now end at each decision's last event, crossings before the start are ignored, and margins and phases are measured only after the start instant.
+
 Sequencer clock tree
    With the clock front the flow's clock-tree builder inserted nine delay buffers to balance the clock gates against the ungated registers, and the sequencer's current rose from 1.19 to 1.42 uA. Latency balancing and dummy loads are now off, the run clock and the count clock get no buffer tree, and the reset synchroniser and the count's upper bits run on gated clocks.
 

@@ -139,3 +139,45 @@ The signed-off channel and the plan for the on-chip clock were reviewed in turn.
      - breaks the drift row as planned
      - the frequency is set by the resistance below the selected tap and the timing capacitor only, so the supply cancels; the drift row is 5 % and every measurement reports its own count
      - bench ``clock_osc`` at corners cold_low, cold_high, hot_low and hot_high; rows ``osc_frequency_ends_least`` and ``osc_frequency_ends_greatest`` and the goal ``osc_drift_pct``
+
+The first landing of the on-chip clock was reviewed on its oscillator, its benches, the clock front and the layout script. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - The trim search counted edges that the solver made. One 0.8 ns step crossed the comparator, the latch, the capacitor's reset and the set input falling again, left the latch half flipped, and the runt that followed read as a cycle, so trim_step read 28.5 %.
+     - the trim rows judged the solver, not the circuit
+     - every decision is simulated with steps of 0.1 ns or less inside breakpoint windows that a coarse pass places and a fine pass checks (``impel/resolve.py``); each code runs from a settled operating point, and a code with a phase shorter than a quarter of its period fails the bench
+     - bench ``clock_trim`` at tt, slow and fast, rows ``trim_step``, ``trim_error``, ``trim_span``, ``trim_end_distance`` and ``trim_shortest_phase`` (at least 40 % of the period)
+   * - CR2
+     - The co-simulation decks put the same oscillator into steps of 20 ns and 0.5 us, so each runt reached the sequencer as a clock edge or was lost.
+     - the clock-mode figures came from solver artefacts
+     - the oscillator-to-sequencer hand-off is judged with resolved edges and the runt check; the whole channel runs from a clean clock at the frequency that the oscillator bench measured, and the sequencer's count is checked against it. The clock bridge has one threshold, because a bridge with a band between its thresholds gave the sequencer two rising edges per clock.
+     - bench ``clock_steps`` (rows ``steps_clock_ratio`` and ``steps_shortest_phase``); ``make measure-clock`` (``impel/count.py``)
+   * - CR3
+     - The set pulse outlasted the latch's flip by about 0.4 ns at tt, because the reset started from the raw qb through a NOR with a high threshold.
+     - an extra short cycle when the latch falls back
+     - each reset is taken from its own latch output through a delay whose slow edges start the reset and whose fast edges end it; this also resets both capacitors in the state q = qb = 0, which locked the drawn oscillator at power-up. A cascode on the charge mirror halves the mirror's part of the supply drift.
+     - bench ``clock_osc`` prints the set pulse's margin over the flip (row ``osc_set_margin``, at least 1 ns at tt, slow and fast) and both comparators' decision delays; bench ``clock_startup`` starts from the supply ramp; goal ``osc_drift_pct``
+   * - CR4
+     - The threshold node settles with a time constant of about 1.5 us, and the trim search measured 2 us after each code change, so steps read 1.20 to 1.39 % where the tree changes several bits.
+     - the step row misjudged near its limit
+     - each code starts from a settled operating point; the settling at the largest tree change (31 to 32) is printed
+     - bench ``clock_trim`` prints ``settle_us``; goal ``trim_agreement_pct`` holds code 32 of the trim search within 0.1 % of the fixed-code bench at tt
+   * - CR5
+     - The layout script was a channel router, and 18 fF of wiring on each timing capacitor ran the extraction at 0.909 MHz with a 41.8 ns decision.
+     - the drawn oscillator missed its rows
+     - a hand-placed script, with the timing capacitors under their switches and the comparators mirrored; the capacitors are sized against the extracted wiring
+     - ``signoff/clock_osc.toml`` on the extraction (drc, lvs, pex and every row)
+   * - CR6
+     - ``.ci/run`` took 1945 s, with the trim search at all seven corners of its configuration.
+     - every landing waits on it
+     - configurations run side by side, the channel's at normal priority and the others under nice; each bench runs only at the corners its rows name
+     - ``.ci/run`` prints its time

@@ -313,31 +313,29 @@ set comparator_n {
     {MBA1N nfet_01v8 0.42 0.3 1 VSS seta_b cmpa}
     {MBA2N nfet_01v8 0.42 0.15 1 VSS seta seta_b}
 }
-# middle: each pmos above its nmos partner, so that a shared gate rises in one column
+# middle: each pmos above its nmos partner, so that a shared gate rises in one
+# column; each reset chain sits beside the comparator it resets, so that q and
+# qb cross the latch rather than reseta and resetb
 set middle {
-    {MQNP pfet_01v8 0.84 0.15 1 VDD qn q} {MQNN nfet_01v8 0.42 0.15 1 VSS qn q}
-    {MQDP pfet_01v8 0.42 2 1 VDD qd qn} {MQDN nfet_01v8 0.42 2 1 VSS qd qn}
-    {MQDNP pfet_01v8 0.84 0.15 1 VDD qdn qd} {MQDNN nfet_01v8 0.42 0.15 1 VSS qdn qd}
-    {MRSAPA pfet_01v8 1.26 0.15 1 VDD mrsa_mid qbd} {MRSANA nfet_01v8 0.84 0.15 1 VSS reseta qbd}
-    {MRSAPB pfet_01v8 1.26 0.15 1 mrsa_mid reseta qdn} {MRSANB nfet_01v8 0.42 0.15 1 reseta VSS qdn}
     {MOFAPA pfet_01v8 1.26 0.15 1 VDD mofa_mid enb} {MOFANA nfet_01v8 0.84 0.15 1 VSS offa_b enb}
     {MOFAPB pfet_01v8 1.26 0.15 1 mofa_mid offa_b reseta} {MOFANB nfet_01v8 0.42 0.15 1 offa_b VSS reseta}
     {MOFA2P pfet_01v8 0.84 0.15 1 VDD offa offa_b} {MOFA2N nfet_01v8 0.42 0.15 1 VSS offa offa_b}
-    {MLQPA pfet_01v8 1.26 0.15 1 VDD lq_m1 setb} {MLQNA nfet_01v8 0.42 0.15 1 VSS q setb}
-    {MLQPB pfet_01v8 1.26 0.15 1 lq_m1 lq_m2 enb} {MLQNB nfet_01v8 0.42 0.15 1 q VSS enb}
-    {MLQPC pfet_01v8 1.26 0.15 1 lq_m2 q qb} {MLQNC nfet_01v8 0.42 0.15 1 VSS q qb}
-    {MO1P pfet_01v8 0.84 0.15 1 VDD ob q} {MO1N nfet_01v8 0.42 0.15 1 VSS ob q}
-    {MO2P pfet_01v8 2 0.15 1 VDD OSC ob} {MO2N nfet_01v8 1 0.15 1 VSS OSC ob}
+    {MQBDNP pfet_01v8 0.84 0.15 1 VDD reseta qbd} {MQBDNN nfet_01v8 0.42 0.15 1 VSS reseta qbd}
+    {MQBDP pfet_01v8 0.42 0.15 1 VDD qbd qbn} {MQBDN nfet_01v8 0.42 4 1 VSS qbd qbn}
+    {MQBNP pfet_01v8 0.42 2 1 VDD qbn qb} {MQBNN nfet_01v8 0.42 0.15 1 VSS qbn qb}
     {MLQBPA pfet_01v8 1.26 0.15 1 VDD mlqb_mid seta} {MLQBNA nfet_01v8 0.84 0.15 1 VSS qb seta}
     {MLQBPB pfet_01v8 1.26 0.15 1 mlqb_mid qb q} {MLQBNB nfet_01v8 0.42 0.15 1 qb VSS q}
+    {MLQPC pfet_01v8 1.26 0.15 1 q lq_m2 qb} {MLQNC nfet_01v8 0.42 0.15 1 q VSS qb}
+    {MLQPB pfet_01v8 1.26 0.15 1 lq_m2 lq_m1 enb} {MLQNB nfet_01v8 0.42 0.15 1 VSS q enb}
+    {MLQPA pfet_01v8 1.26 0.15 1 lq_m1 VDD setb} {MLQNA nfet_01v8 0.42 0.15 1 q VSS setb}
+    {MO1P pfet_01v8 0.84 0.15 1 VDD ob q} {MO1N nfet_01v8 0.42 0.15 1 VSS ob q}
+    {MO2P pfet_01v8 2 0.15 1 VDD OSC ob} {MO2N nfet_01v8 1 0.15 1 VSS OSC ob}
+    {MQNP pfet_01v8 0.42 2 1 qn VDD q} {MQNN nfet_01v8 0.42 0.15 1 qn VSS q}
+    {MQDP pfet_01v8 0.42 0.15 1 qd VDD qn} {MQDN nfet_01v8 0.42 4 1 qd VSS qn}
+    {MQDNP pfet_01v8 0.84 0.15 1 resetb VDD qd} {MQDNN nfet_01v8 0.42 0.15 1 resetb VSS qd}
     {MOFB2P pfet_01v8 0.84 0.15 1 offb VDD offb_b} {MOFB2N nfet_01v8 0.42 0.15 1 offb VSS offb_b}
     {MOFBPB pfet_01v8 1.26 0.15 1 offb_b mofb_mid resetb} {MOFBNB nfet_01v8 0.42 0.15 1 VSS offb_b resetb}
     {MOFBPA pfet_01v8 1.26 0.15 1 mofb_mid VDD enb} {MOFBNA nfet_01v8 0.84 0.15 1 offb_b VSS enb}
-    {MRSBPB pfet_01v8 1.26 0.15 1 resetb mrsb_mid qbdn} {MRSBNB nfet_01v8 0.42 0.15 1 VSS resetb qbdn}
-    {MRSBPA pfet_01v8 1.26 0.15 1 mrsb_mid VDD qd} {MRSBNA nfet_01v8 0.84 0.15 1 resetb VSS qd}
-    {MQBDNP pfet_01v8 0.84 0.15 1 qbdn VDD qbd} {MQBDNN nfet_01v8 0.42 0.15 1 qbdn VSS qbd}
-    {MQBDP pfet_01v8 0.42 2 1 qbd VDD qbn} {MQBDN nfet_01v8 0.42 2 1 qbd VSS qbn}
-    {MQBNP pfet_01v8 0.84 0.15 1 qbn VDD qb} {MQBNN nfet_01v8 0.42 0.15 1 qbn VSS qb}
 }
 
 # bias diode, charge mirror and enable inverters left of A, the divider's switch right of B
@@ -356,7 +354,7 @@ set enable_n {
 set switch_n {
     {MEN nfet_01v8 1 0.15 1 VSS div_bottom en_buf}
 }
-set links {mrsa_mid mofa_mid mlqb_mid lq_m1 lq_m2 src_mirror mofb_mid mrsb_mid}
+set links {mofa_mid mlqb_mid lq_m2 lq_m1 src_mirror mofb_mid}
 
 # comparator B is A seen in a mirror, with a dummy where A has its enable reset
 set twins {ca cb mca_source mcb_source mca_tail mcb_tail mca_n1 mcb_n1 mca_n2 mcb_n2
@@ -401,19 +399,18 @@ set vdd_rail [expr {$core_top - 0.265}]
 # nmos terminals in metal4
 set channel_tracks {
     {ca cb qn ob qbn}
-    {mca_source mca_o1 mcb_o1 mcb_source qdn OSC qbdn}
+    {mca_source mca_o1 mcb_o1 mcb_source OSC}
     {mca_tail mcb_tail offa_b offb_b}
     {mca_n2 qd mcb_n2}
     {mca_n1 qbd mcb_n1}
 }
 set band_tracks {
     {q}
-    {enb}
     {qb}
-    {offa offb}
-    {seta}
     {reseta resetb}
-    {setb}
+    {seta setb}
+    {offa offb}
+    {enb}
     {EN}
     {src}
     {en_buf}
@@ -451,7 +448,7 @@ set a_nmos_end [row $comparator_n $a_nmos_start $core_base 1 0.2]
 set x [expr {max($x, $a_nmos_end + 0.2)}]
 foreach {pmos nmos} $middle {
     set right [row [list $pmos] $x $core_top -1 0]
-    if {[llength $nmos]} {row [list $nmos] $x $core_base 1 0}
+    set right [expr {max($right, [row [list $nmos] $x $core_base 1 0])}]
     set x [expr {$right + 0.2}]
 }
 set middle_end [expr {$x - 0.2}]

@@ -128,7 +128,7 @@ Build everything and run the tests and the sign-off:
 
     make test
 
-`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the DAC core with Magic, runs the extraction and model tests with pytest, runs `signoff run` on each configuration in `signoff/`, and draws the datasheet's plots from the channel's run into `build/plots`. The channel's configuration also characterises the real-number model at each corner and sweeps it from 100 Hz to 2.4 kHz, checks the sequencer in Icarus, and takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd.
+`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the reference buffer, the DAC core and the oscillator with Magic, runs the extraction and model tests with pytest, runs `signoff run` on each configuration in `signoff/`, and draws the datasheet's plots from the channel's run into `build/plots`. The channel's configuration also characterises the real-number model at each corner and sweeps it from 100 Hz to 2.4 kHz, checks the sequencer in Icarus, and takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd. The configurations run side by side, the channel's at normal priority and the others under nice, and each writes its log to `build/logs/NAME.log`.
 
 The project needs the `signoff` command, with xschem, Magic, netgen, KLayout, ngspice 45 (with d_cosim and Icarus' libvvp), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` on the path, and the SKY130 PDK under `PDK_ROOT`. `.ci/run` installs pytest and matplotlib into a virtual environment under `build/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which holds every figure not met yet and every part not built yet.
 
@@ -149,7 +149,7 @@ Run the shortest bench of each block at the crossings of the ranges, outside CI:
 | `layout/` | Magic scripts that draw the reference buffer, the DAC core and the oscillator, their shared drawing primitives, and the script that draws their pictures |
 | `crossings/` | the configuration that `make crossings` runs at the crossings of the ranges |
 | `records/` | the configuration of long runs outside CI whose results are recorded (`make measure-clock`) |
-| `impel/` | extraction of admittance from the code stream, bench post-processing, the model's characterisation and sweep, and the agreement bench |
+| `impel/` | extraction of admittance from the code stream, bench post-processing, the model's characterisation and sweep, the agreement bench, and the oscillator's benches with their resolved-edge transient (`resolve.py`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | configurations (the channel, the drawn reference buffer, the drawn core and the crossing rows), the locked limits and the open items |
+| `signoff/` | configurations (the channel, the drawn reference buffer, the drawn core, the drawn oscillator and the crossing rows), the locked limits and the open items |
 | `doc/` | datasheet, design review table, design notes, crossing results, plots and the scripts that make them |
