@@ -240,7 +240,7 @@ On-chip clock
 
 With CLK_SEL high the sequencer runs from the RC relaxation oscillator ``clock_osc`` in place of the bench's CLK, divides it by DIV + 1 for the stimulus, and reports over DOUT the number of its clock cycles in 64 periods of REF (32.768 kHz), so that each measurement names the frequency it was made at. The oscillator charges two 6.4 um by 6.4 um MIM capacitors in turn from a mirror of the current of a 10 Mohm res_high_po divider, and each of two comparators compares its capacitor with one tap of the same divider. The half period is then the capacitor times the resistance below the tap, and the supply cancels to first order. TRIM picks one of 64 taps, spaced in geometric steps of 1.05 %, through a tree of NMOS switches that carries no DC current. An SR latch holds the state, and a capacitor is reset, and its comparator's tail switched off, only once both latch outputs have crossed.
 
-The figures below come from ``signoff run signoff/clock_osc.toml`` on the schematic, in the run made just before commit f4ec60e, whose circuit and decks are the same (that commit moved the trim search's measurement window to the last 3 us of each code's slot). The layout is not signed off yet (``signoff/pending``).
+The oscillator is drawn by ``layout/clock_osc.tcl`` (41,080 um2), and every figure below comes from its extraction, in ``signoff run signoff/clock_osc.toml`` at commit 2898e2c. Each decision of the oscillator is simulated with steps of 0.1 ns or less, and no bench showed a phase shorter than 40 % of the period. The timing capacitors are 5.75 um by 5.75 um, sized against the extracted wiring. Each reset is taken from its own latch output through a delay whose slow edges start the reset, so the set pulse outlasts the latch's flip by at least 4 ns, and the state with both latch outputs low resets both capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -250,47 +250,64 @@ The figures below come from ``signoff run signoff/clock_osc.toml`` on the schema
      - Where
      - Limit
    * - Frequency at the nominal code (32)
-     - 1.2358 MHz
+     - 1.2403 MHz
      - tt
      - 1.2288 MHz plus or minus 5 %
    * - Frequency at code 32 over 0 to 70 C and 1.62 to 1.98 V
-     - 1.2007 to 1.2637 MHz (5.13 %, missed)
+     - 1.2072 to 1.2649 MHz (4.65 % of the typical frequency)
      - hot_low, cold_high
      - 5 % between the ends
    * - Duty cycle
-     - 49.84 %
-     - tt
+     - 49.91 %
+     - cold_high
      - 45 to 55 %
    * - Supply current
-     - 1.154 uA
+     - 1.724 uA (missed)
      - tt
      - at most 1.5 uA (aim 1.0)
    * - Ramp through the threshold to the latch's edge
-     - 19.21 ns
+     - 29.03 ns (missed)
      - tt
      - at most 20.35 ns
+   * - Set pulse's end after the latch's flip
+     - 4.01 ns
+     - fast
+     - at least 1 ns
    * - Start-up from EN, and from VDD with EN
-     - 10.35 us, 6.65 us
+     - 17.34 us, 11.61 us
      - slow
      - at most 20 us
+   * - DAC steps against 16 oscillator periods, sequencer on the oscillator
+     - 0.0004 %
+     - tt
+     - at most 0.5 %
    * - Trim error at the code found
-     - 0.49 %
-     - hot_high
-     - at most 1 %
-   * - Trim span
-     - 1.955
+     - 0.45 % (code 8)
      - fast
+     - at most 1 %
+   * - Largest trim step
+     - 1.17 %
+     - fast
+     - at most 1.2 %
+   * - Trim span
+     - 1.793 (missed)
+     - slow
      - at least 1.8
    * - Found code from either end
-     - 5 codes
-     - fast
+     - 6 codes (code 57)
+     - slow
      - at least 2
-   * - Largest trim step
-     - 28.5 % (missed)
-     - tt
-     - at most 1.2 %
 
-The trim search steps TRIM through every code in one transient. A few codes (14, 23, 28 and 57 at tt) read about 27 % fast, as if one extra cycle fell in their window, while their neighbours step by 0.8 to 1.2 %. This is open, and so is the drift between the supply and temperature ends, 0.13 % over its limit.
+The trim rows come from ``signoff sim signoff/clock_osc.toml clock_trim`` at tt, slow and fast on the same extraction, each code run from a settled operating point. Code 32 reads 0.18 % faster there than in the fixed-code bench, because the operating point lacks the small threshold offset that the running comparators add. The threshold settles within 0.1 % in 11.8 us at tt after the largest change of the switch tree (code 31 to 32).
+The supply current, the decision delay and the trim span at slow miss on the extraction. About 110 fF of wiring on the latch, reset and set nets is charged every period, and each fF on a comparator's output adds about 1.6 ns to the decision, while the drawn outputs carry 3.5 fF. Both are on ``signoff/pending`` with their attempts.
+
+.. figure:: trim.png
+
+   Frequency against TRIM code at tt, slow and fast on the extraction (``doc/plots.py``, from the sign-off run of commit 2898e2c with the settling fix of the next commit).
+
+.. figure:: clock_osc.png
+
+   The drawn oscillator: divider string and switch tree, and the core with the timing capacitors under their switches.
 
 Plots
 -----

@@ -198,7 +198,10 @@ Charge mirror on the supply
    At code 32 the frequency rose by 3.2 % from 1.62 to 1.98 V at 0 C, and the drift between the supply and temperature ends was 5.07 % of the typical frequency. Half of the rise was the comparators, whose tails follow the divider current, and half was the charge mirror. Its diode sits at one source-gate voltage while the chargers sat at VDD less the ramp, so the chargers' drain-induced barrier lowering added current as VDD rose. A cascode with its gate on the divider's top tap (tap0, about 0.45 V below the diode's gate) now holds the chargers' drains near the diode's. The rise from 1.62 to 1.98 V fell to 2.6 % at 0 C and the drift to 4.25 % (schematic, code 32, 0.1 ns steps, each run started from a settled operating point). The frequency at code 32 fell by 3.2 %, which the timing capacitors' size takes back.
 
 Layout wiring on the timing and comparator nets
-   The first layout routed every net of the core in one channel across the cell. Its extraction ran at 0.922 MHz against 1.237 MHz on the schematic, with a 56.7 ns decision, because ca and cb carried about 21 fF each and the comparator nodes 14 to 39 fF. A second floor plan with one tile per comparator gave 0.909 MHz and 41.8 ns, with ca at 18.3 fF, because the timing capacitors still reach their switches across a 13-track channel. Both passes were drawn before the set-pulse fix above.
+   The first layout routed every net of the core in one channel across the cell. Its extraction ran at 0.922 MHz against 1.237 MHz on the schematic, with a 56.7 ns decision, because ca and cb carried about 21 fF each and the comparator nodes 14 to 39 fF. A second floor plan with one tile per comparator gave 0.909 MHz and 41.8 ns, with ca at 18.3 fF, because the timing capacitors still reach their switches across a 13-track channel. Both passes were drawn before the set-pulse fix above. The layout was then redrawn by hand: timing capacitors under their switches, comparators mirrored, and each net on a track chosen in the script. On its extraction at tt the frequency was 1.2277 MHz with 5.5 um capacitors, the decision took 33.8 ns and the supply was 2.03 uA, because each fF on a comparator's output adds about 1.6 ns and about 250 fF of digital wiring was charged every period. Drawing the comparator outputs by hand (cmpa 5.6 to 3.5 fF) and moving the mirror beside its diode gave 28.9 ns and 1.82 uA, and removing the reset NORs with shorter reset, set and delay nets gave 29.0 ns and 1.72 uA. Both rows stay open. Magic counts about 3.6 fF of each timing capacitor's own plates as wiring on ca and cb, which read 8.5 and 8.0 fF.
+
+Channel bench time
+   The channel bench takes 920 s at tt on one core. Most time points lie in the conversions, after the 2 ns bridge edges, and ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device. Restoring trtol 7 halved the points but moved seven conversions by 1 LSB against a reltol 1e-4 reference, and the locked magnitude and phase errors by 25 to 29 %. Breakpoints after each output event with a 2 us maximum step kept every code and saved nothing, because the larger steps were rejected more often. The bench is unchanged.
 
 Clock bridge with two thresholds
    The first run of the oscillator into the co-simulated sequencer read 8 clocks per DAC step against 16. The clock's bridge gave an unknown level between its two thresholds on every edge, and Verilog takes both 0 to X and X to 1 as rising edges. The clock bridge now has one threshold at VDD/2, and the step rate reads 16.000 clocks.

@@ -25,7 +25,7 @@ PERIODS = 1
 LONGEST_PERIOD_S = 1.8e-6
 SETTLE_FROM = 31
 SETTLE_SWITCH_S = 1e-6
-SETTLE_STOP_S = 10e-6
+SETTLE_STOP_S = 20e-6
 SETTLE_WITHIN = 1e-3
 SHORTEST_PHASE = 0.25
 
@@ -118,9 +118,9 @@ def measure_codes(run, header, netlist, vdd, count):
     return [ends[0]] + middle + [ends[CODES - 1]]
 
 
-def settling(run, header, netlist, vdd, final_period):
+def settling(run, header, netlist, vdd):
     """Time from the switch of 31 to 32 to the end of the first period after which every
-    period lies within SETTLE_WITHIN of the settled one."""
+    period lies within SETTLE_WITHIN of the mean of the run's last three."""
     codes = ((0.0, SETTLE_FROM), (SETTLE_SWITCH_S, NOMINAL_CODE))
     circuit = bench(header, netlist, vdd, codes=codes, settled=True,
                     title="clock_osc trim settling from 31 to 32")
@@ -128,6 +128,9 @@ def settling(run, header, netlist, vdd, final_period):
     rises = edges(trace.times, trace["osc"], vdd / 2)
     rises = rises[rises > SETTLE_SWITCH_S]
     periods = np.diff(rises)
+    if periods.size < 6:
+        raise ClockError("the settling run holds fewer than six periods after the switch")
+    final_period = periods[-3:].mean()
     off = np.nonzero(np.abs(periods / final_period - 1) > SETTLE_WITHIN)[0]
     first_good = 0 if off.size == 0 else off[-1] + 1
     if periods.size - first_good < 3:
@@ -152,7 +155,7 @@ def main():
             raise ClockError(f"code {worst.code} holds a phase of "
                              f"{worst.shortest_share * 100:.1f} % of its period, under a quarter")
         found = search(frequencies)
-        settle, settle_phase = settling(run, header, netlist, vdd, 1 / frequencies[NOMINAL_CODE])
+        settle, settle_phase = settling(run, header, netlist, vdd)
         if settle_phase * frequencies[NOMINAL_CODE] < SHORTEST_PHASE:
             raise ClockError("the settling run holds a phase under a quarter of the period")
     except ClockError as error:
