@@ -229,8 +229,10 @@ def corner_environment():
         raise ClockError(f"{missing.args[0]} is not set; run through signoff") from None
 
 
+# runs of one corner side by side, one ngspice thread each; CI starts this configuration
+# under nice, so the extra workers only fill cores that the channel's configuration leaves idle
 def workers():
-    return max(1, int(os.environ.get("IMPEL_WORKERS", "1")))
+    return max(1, int(os.environ.get("IMPEL_WORKERS", "4")))
 
 
 def main(argv=None):
