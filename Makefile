@@ -61,8 +61,9 @@ pytest:
 	$(VENV)/bin/python -m pytest -q tests
 
 # The channel's configuration holds the longest single runs, so it starts first at normal
-# priority. The others start beside it at once under nice, so they fill the cores that it
-# leaves idle and never slow its channel bench. Each writes build/logs/NAME.log, printed when
+# priority. The others start beside it at once under nice 19 (a weight of 15 against 1024), so
+# they take the cores that it leaves idle and barely slow its channel bench; their benches'
+# minutes allow for the wait. Each writes build/logs/NAME.log, printed when
 # it ends, and the target fails once all have ended if any ended in anything but SIGNOFF PASS
 # or SIGNOFF OPEN.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -81,7 +82,7 @@ signoff: netlists rtl layout
 	  echo "== $$1 (exit $$(cat $(LOGS)/$$name.status))"; cat $(LOGS)/$$name.log; \
 	}; \
 	run $(MAIN_CONFIG) "" & \
-	for config in $(SIDE_CONFIGS); do run $$config "nice -n 10" & done; \
+	for config in $(SIDE_CONFIGS); do run $$config "nice -n 19" & done; \
 	wait; \
 	echo "== verdicts"; failed=0; \
 	for config in $(CONFIGS); do \

@@ -230,9 +230,10 @@ def corner_environment():
 
 
 # runs of one corner side by side, one ngspice thread each; CI starts this configuration
-# under nice, so the extra workers only fill cores that the channel's configuration leaves idle
+# under nice 19, so the second worker only fills cores that the channel's configuration leaves
+# idle
 def workers():
-    return max(1, int(os.environ.get("IMPEL_WORKERS", "4")))
+    return max(1, int(os.environ.get("IMPEL_WORKERS", "2")))
 
 
 def main(argv=None):

@@ -14,10 +14,11 @@ import numpy as np
 
 COARSE_S = 2e-9
 FINE_S = 0.1e-9
-# ngspice cuts its step after every breakpoint, so corners every 0.15 ns give steps of at most
-# about 0.08 ns at a third of the points that 0.1 ns corners cost; every accepted pass is still
-# checked against FINE_S
-BREAK_S = 0.15e-9
+# ngspice cuts its step after every breakpoint and lets it grow again, so the longest step
+# between corners is about 0.53 of their spacing (0.080 ns at 0.15 ns, 0.126 ns at 0.24 ns on
+# the extracted oscillator); corners every 0.17 ns give about 0.09 ns at 12 % fewer points than
+# 0.15 ns, and every accepted pass is still checked against FINE_S
+BREAK_S = 0.17e-9
 LEAD_S = 4e-9
 TAIL_S = 4e-9
 GUARD_S = 1e-9
