@@ -238,7 +238,7 @@ The sequencer is synthesised, placed and routed on sky130_fd_sc_hd by the stock 
 On-chip clock
 -------------
 
-With CLK_SEL high the sequencer runs from the RC relaxation oscillator ``clock_osc`` in place of the bench's CLK, divides it by DIV + 1 for the stimulus, and reports over DOUT the number of its clock cycles in 64 periods of REF (32.768 kHz), so that each measurement names the frequency it was made at. The oscillator charges two 6.4 um by 6.4 um MIM capacitors in turn from a mirror of the current of a 10 Mohm res_high_po divider, and each of two comparators compares its capacitor with one tap of the same divider. The half period is then the capacitor times the resistance below the tap, and the supply cancels to first order. TRIM picks one of 64 taps, spaced in geometric steps of 1.05 %, through a tree of NMOS switches that carries no DC current. An SR latch holds the state, and a capacitor is reset, and its comparator's tail switched off, only once both latch outputs have crossed.
+With CLK_SEL high the sequencer runs from the RC relaxation oscillator ``clock_osc`` in place of the bench's CLK, divides it by DIV + 1 for the stimulus, and reports over DOUT the number of its clock cycles in 64 periods of REF (32.768 kHz), so that each measurement names the frequency it was made at. The oscillator charges two 5.75 um by 5.75 um MIM capacitors in turn from a cascoded mirror of the current of a res_high_po divider of about 10 Mohm, and each of two comparators compares its capacitor with one tap of the same divider. The half period is then the capacitor times the resistance below the tap, and the supply cancels to first order. TRIM picks one of 64 taps, spaced in geometric steps of 1.04 % below code 32 and 1.09 % above it, through a tree of NMOS switches that carries no DC current. The larger steps widen the top of the range, which the comparators' delay compresses. An SR latch holds the state, and each capacitor is reset, and its comparator's tail switched off, from its own latch output through a delay whose slow edges start the reset and whose fast edges end it.
 
 The oscillator is drawn by ``layout/clock_osc.tcl`` (41,080 um2), and every figure below comes from its extraction, in ``signoff run signoff/clock_osc.toml`` at commit 2898e2c. Each decision of the oscillator is simulated with steps of 0.1 ns or less, and no bench showed a phase shorter than 40 % of the period. The timing capacitors are 5.75 um by 5.75 um, sized against the extracted wiring. Each reset is taken from its own latch output through a delay whose slow edges start the reset, so the set pulse outlasts the latch's flip by at least 4 ns, and the state with both latch outputs low resets both capacitors.
 

@@ -203,6 +203,21 @@ Layout wiring on the timing and comparator nets
 Channel bench time
    The channel bench takes 920 s at tt on one core. Most time points lie in the conversions, after the 2 ns bridge edges, and ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device. Restoring trtol 7 halved the points but moved seven conversions by 1 LSB against a reltol 1e-4 reference, and the locked magnitude and phase errors by 25 to 29 %. Breakpoints after each output event with a 2 us maximum step kept every code and saved nothing, because the larger steps were rejected more often. The bench is unchanged.
 
+Trim span at slow
+   On the extraction the span read 1.802 at tt, 1.793 at slow and 1.880 at fast against 1.8, with the largest step 1.17 % at fast against 1.2 %. The comparators' delay, longest at slow, is a larger share of the short periods at the top of the range and compresses it. The divider's base units were made 246 um against 250 um, which widens the taps' own span from 1.916 to 1.931 and each tap step by 0.8 to 1.6 %. The span then read 1.811, 1.8004 and 1.89 at tt, slow and fast, with the largest step 1.168 % at fast (codes timed between falling edges, breakpoints every 0.12 ns). The steps at fast are largest at the low codes, about 1.15 %, and those at slow smallest at the high codes, about 0.9 %, so a wider geometric series would trade one row for the other. Segments 32 to 62 are now 5 % longer, which widens the taps' span to 1.950 and leaves the low codes as they were. The span reads 1.826, 1.816 and 1.906 at tt, slow and fast, and the largest step 1.033, 0.991 and 1.139 % (``signoff sim signoff/clock_osc.toml clock_trim`` at each corner on the extraction of this change, the third recorded attempt). Code 32 runs at 1.2377 MHz at tt.
+
+Trim code read short by its first period
+   Code 32 read 1.2561 MHz in the trim search against about 1.2534 MHz after the threshold had settled (0.21 %), though the threshold at the start equals its settled mean within 0.02 mV. The operating point leaves comparator B's tail node at the supply, so B's first decision comes about 2 ns early. A resolved 12 us run at code 32 from the same start gave a first period of 795.4 ns between rising edges and 797.0 to 797.9 ns after it, while the first period between falling edges, which starts at B's first decision, read 797.1 ns. Each code is now timed between falling edges.
+
+Trim readings jittered by the decisions' steps
+   With the divider's base units shortened, the largest step at fast read 1.198 % at code 1 and the span at slow 1.801, both at their limits, while the steps at tt and fast wandered by about 0.1 % from code to code and those at slow, whose decisions are slower, did not. A resolved 12 us run at code 32 at tt showed the same in its periods, which spread by 0.37 ns (one sigma) with breakpoints every 0.17 ns in the windows, 0.14 ns at 0.12 ns and 0.06 ns at 0.08 ns, and not at all with a smaller step outside them (1 ns and 0.5 ns gave 0.38 and 0.35 ns). The trim search, which reads each code from one period, now places its breakpoints every 0.12 ns, for about 20 % more points a code; the other benches keep 0.17 ns.
+
+Oscillator benches starved in CI
+   The clean-clone run of commit 0b6678a ended with eleven of the oscillator's rows unmeasured: its benches had not finished after their 20 minutes. The side configurations ran under nice 10 beside the channel's, signoff started each with eight jobs, and each trim and start-up bench ran four ngspice workers of its own, so about seventy processes shared eight cores. A 6 us settled run that takes 8.6 s alone took 3.4 minutes there. The side configurations now run under nice 19 with two workers a corner, and their benches' minutes allow for waiting on the channel's configuration.
+
+Fine windows from the set pulse
+   Each fine window ran from the ramp's crossing of the threshold to the decision's end, about 49 ns, of which the first 28 ns are the comparator's output stage slewing at about 35 mV/ns, which ngspice's error control follows with steps of 2 ns or less. The windows now start 6 ns before the set pulse rises through 5 % of the supply, before the output buffer leaves its rail. At code 32 at tt on the extraction a trim code took 2469 points in its fine pass against 4406, and read 1.243464 MHz against 1.243519 MHz (0.004 %), with the same shortest phases (trim code runs of commit 1b67ea3's benches with either window).
+
 Clock bridge with two thresholds
    The first run of the oscillator into the co-simulated sequencer read 8 clocks per DAC step against 16. The clock's bridge gave an unknown level between its two thresholds on every edge, and Verilog takes both 0 to X and X to 1 as rising edges. The clock bridge now has one threshold at VDD/2, and the step rate reads 16.000 clocks.
 

@@ -132,8 +132,8 @@ The signed-off channel and the plan for the on-chip clock were reviewed in turn.
    * - LR2
      - A trim of plus and minus 20 % cannot reach 1.2288 MHz at the locked corners, where the untrimmed frequency is 0.79 and 1.28 of typical. A trim linear in R, C or current cannot give a span of 1.8 in steps of at most 1.2 %.
      - breaks the trim-range row
-     - the threshold is taken from 64 taps of a geometric divider (1.05 % a tap, span 1.93) through a six-level switch tree that carries no DC current
-     - trim search (``impel/trim.py``, bench ``clock_trim`` in ``signoff/clock_osc.toml``): rows ``trim_error``, ``trim_step``, ``trim_span`` and ``trim_end_distance`` at tt, slow and fast
+     - the threshold is taken from 64 taps of a divider (geometric steps of about 1.05 %, 5 % longer from tap 32 down, span 1.95) through a six-level switch tree that carries no DC current
+     - trim search (``impel/trim.py``, bench ``clock_trim`` in ``signoff/clock_osc.toml``): rows ``trim_error``, ``trim_step`` (tt) and ``trim_step_corners`` (slow, fast), ``trim_span`` and ``trim_end_distance`` at tt, slow and fast
    * - LR3
      - res_high_po moves R C by 3.7 % between 0 and 70 C, over a 3 % drift row.
      - breaks the drift row as planned
@@ -154,8 +154,8 @@ The first landing of the on-chip clock was reviewed on its oscillator, its bench
    * - CR1
      - The trim search counted edges that the solver made. One 0.8 ns step crossed the comparator, the latch, the capacitor's reset and the set input falling again, left the latch half flipped, and the runt that followed read as a cycle, so trim_step read 28.5 %.
      - the trim rows judged the solver, not the circuit
-     - every decision is simulated with steps of 0.1 ns or less inside breakpoint windows that a coarse pass places and a fine pass checks (``impel/resolve.py``); each code runs from a settled operating point, and a code with a phase shorter than a quarter of its period fails the bench
-     - bench ``clock_trim`` at tt, slow and fast, rows ``trim_step``, ``trim_error``, ``trim_span``, ``trim_end_distance`` and ``trim_shortest_phase`` (at least 40 % of the period)
+     - every decision is simulated with steps of 0.1 ns or less inside breakpoint windows that a coarse pass places and a fine pass checks (``impel/resolve.py``), each from 6 ns before the set pulse starts, through the latch, OSC's edge and the reset; each code runs from a settled operating point, and a code with a phase shorter than a quarter of its period fails the bench
+     - bench ``clock_trim`` at tt, slow and fast, rows ``trim_step``, ``trim_step_corners``, ``trim_error``, ``trim_span``, ``trim_end_distance`` and ``trim_shortest_phase`` (at least 40 % of the period)
    * - CR2
      - The co-simulation decks put the same oscillator into steps of 20 ns and 0.5 us, so each runt reached the sequencer as a clock edge or was lost.
      - the clock-mode figures came from solver artefacts
@@ -179,5 +179,5 @@ The first landing of the on-chip clock was reviewed on its oscillator, its bench
    * - CR6
      - ``.ci/run`` took 1945 s, with the trim search at all seven corners of its configuration.
      - every landing waits on it
-     - configurations run side by side, the channel's at normal priority and the others under nice; each bench runs only at the corners its rows name
+     - configurations run side by side, the channel's at normal priority and the others under nice 19, with two workers a corner in the oscillator's benches; each bench runs only at the corners its rows name; the fine windows cover the regenerative part of each decision only
      - ``.ci/run`` prints its time

@@ -3,6 +3,13 @@
 A coarse pass finds the decisions. Each later pass adds a breakpoint source with a corner every
 BREAK_S over a window around each decision, so that ngspice must step finely there, and is
 accepted once every decision it shows lies inside a window whose steps are all fine.
+
+A decision is the regenerative part of a comparator's edge: from LEAD_S before its set pulse
+starts the rise (through SET_START of the supply) that takes it past half the supply, through
+the latch's flip, OSC's edge and the
+capacitor's reset, to TAIL_S after the last of them. Before it, the capacitor's ramp and the
+comparator's output stage move slowly (about 35 mV/ns on cmpa at tt), the output buffer leaves
+its rail some 7 ns before the set pulse starts, and ngspice's own error control follows them.
 """
 
 import re
@@ -19,18 +26,24 @@ FINE_S = 0.1e-9
 # the extracted oscillator); corners every 0.17 ns give about 0.09 ns at 12 % fewer points than
 # 0.15 ns, and every accepted pass is still checked against FINE_S
 BREAK_S = 0.17e-9
-LEAD_S = 4e-9
+LEAD_S = 6e-9
 TAIL_S = 4e-9
 GUARD_S = 1e-9
 MERGE_S = 100e-9
 DECISION_S = 100e-9
 DRIFT_S = 1.3e-9
 SPAN_SLACK_S = 2e-9
+# a decision that fell outside its window moves later in the next pass, by about 5 ns at fast
+# (coarse steps cut it short), so its next window runs this far past it
+RETRY_S = 25e-9
 SLACK_S = 2e-9
+# a decision that fell outside its window moves later in the next pass, by about 5 ns at fast
+# (coarse steps cut it short), so its next window runs this far past it
+RETRY_S = 25e-9
 SPREAD_S = 0.3e-9
 MAX_SLACK_S = 10e-9
 RECENT = 6
-THRESHOLD_LEAST = 0.05
+SET_START = 0.05
 PASSES = 4
 
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\n"
@@ -70,12 +83,12 @@ class Trace:
 
 @dataclass
 class Decisions:
-    ramps: np.ndarray
+    starts: np.ndarray
     osc_edges: np.ndarray
     set_ends: np.ndarray
 
     def all(self):
-        return np.sort(np.concatenate([self.ramps, self.osc_edges, self.set_ends]))
+        return np.sort(np.concatenate([self.starts, self.osc_edges, self.set_ends]))
 
 
 def merge(spans, gap=MERGE_S):
@@ -89,45 +102,50 @@ def merge(spans, gap=MERGE_S):
     return merged
 
 
+def pulse_starts(times, volts, vdd):
+    """For each rise of a set pulse through half the supply, its last rise through SET_START of
+    the supply before it. Wiggles that never reach half the supply, as the set nodes show while
+    the supply ramps, start no decision."""
+    low = edges(times, volts, SET_START * vdd)
+    half = edges(times, volts, vdd / 2)
+    index = np.searchsorted(low, half, side="right") - 1
+    return np.unique(low[index[index >= 0]])
+
+
 def decisions(trace, vdd, prefix="xdut."):
-    """Ramp crossings, OSC edges and set pulse ends of one pass."""
+    """Set pulse starts, OSC edges and set pulse ends of one pass."""
     times, half = trace.times, vdd / 2
-    threshold = trace[prefix + "vth"]
-    ramps = [edges(times, trace[prefix + side] - threshold, 0.0) for side in ("ca", "cb")]
-    # while the supply is still near zero, ca and cb cross a threshold of a few mV at random
-    up = threshold > THRESHOLD_LEAST * vdd
-    live = times[np.argmax(up)] if np.any(up) else np.inf
-    ramps = [moments[moments > live] for moments in ramps]
+    starts = [pulse_starts(times, trace[prefix + name], vdd) for name in ("seta", "setb")]
     osc = [edges(times, trace["osc"], half, rising) for rising in (True, False)]
     ends = [edges(times, trace[prefix + name], half, rising=False) for name in ("seta", "setb")]
-    return Decisions(np.sort(np.concatenate(ramps)), np.sort(np.concatenate(osc)),
+    return Decisions(np.sort(np.concatenate(starts)), np.sort(np.concatenate(osc)),
                      np.sort(np.concatenate(ends)))
 
 
 def decision_ends(found):
-    """End of each ramp crossing's decision: its last OSC edge or set pulse end before the next
-    crossing, or DECISION_S after it when there is none (a coarse pass may leave a set pulse
-    below half the supply). At a low supply one decision can take hundreds of ns and show
-    several such events."""
-    following = np.append(found.ramps[1:], np.inf)
+    """End of each decision: the last OSC edge or set pulse end after its set pulse starts and
+    before the next one starts, or DECISION_S after the start when there is none (a coarse pass
+    may leave a set pulse below half the supply). At a low supply one decision can take
+    hundreds of ns and show several such events."""
+    following = np.append(found.starts[1:], np.inf)
     events = np.sort(np.concatenate([found.osc_edges, found.set_ends]))
     ends = []
-    for ramp, after in zip(found.ramps, following):
-        later = events[(events > ramp) & (events < after)]
-        ends.append(later[-1] if later.size else ramp + DECISION_S)
+    for start, after in zip(found.starts, following):
+        later = events[(events > start) & (events < after)]
+        ends.append(later[-1] if later.size else start + DECISION_S)
     return np.asarray(ends)
 
 
 def decision_windows(found, stop, predicted=(), spans=(), slack=()):
-    """Windows from LEAD_S before each ramp crossing to TAIL_S after its decision's end, and
-    around every other decision, joined; predicted ramp crossings get the given spans, widened
-    on both sides by their slack."""
-    windows = [(ramp - LEAD_S, end + TAIL_S)
-               for ramp, end in zip(found.ramps, decision_ends(found))]
+    """Windows from LEAD_S before each set pulse's start to TAIL_S after its decision's end,
+    and around every other event, joined; predicted starts get the given spans, widened on
+    both sides by their slack."""
+    windows = [(start - LEAD_S, end + TAIL_S)
+               for start, end in zip(found.starts, decision_ends(found))]
     windows += [(moment - LEAD_S, moment + TAIL_S) for moment in found.all()]
     slack = np.broadcast_to(np.asarray(slack if len(slack) else 0.0), np.shape(predicted))
-    windows += [(ramp - LEAD_S - extra, ramp + span + TAIL_S + extra)
-                for ramp, span, extra in zip(predicted, spans, slack)]
+    windows += [(start - LEAD_S - extra, start + span + TAIL_S + extra)
+                for start, span, extra in zip(predicted, spans, slack)]
     return [(max(start, 0.0), min(end, stop)) for start, end in merge(windows) if start < stop]
 
 
@@ -149,36 +167,36 @@ def unresolved(trace, found, guard=GUARD_S, fine=FINE_S):
 
 def before(found, moment):
     return Decisions(*(moments[moments < moment] for moments in
-                       (found.ramps, found.osc_edges, found.set_ends)))
+                       (found.starts, found.osc_edges, found.set_ends)))
 
 
-def rewindow(coarse, stop, fine=None, failed_at=None, prior=DRIFT_S):
+def rewindow(coarse, stop, fine=None, failed_at=None, prior=DRIFT_S, slack=SLACK_S):
     """Windows for a fine pass: fine's decisions up to failed_at, and beyond them the coarse
-    pass's ramp crossings moved by their expected drift.
+    pass's set pulse starts moved by their expected drift.
 
-    A coarse pass cuts each decision short by about DRIFT_S, so over a long run its crossings
-    run ahead of the fine ones. Crossings are paired in order; once fine has resolved a few,
+    A coarse pass cuts each decision short by about DRIFT_S, so over a long run its decisions
+    run ahead of the fine ones. Starts are paired in order; once fine has resolved a few,
     the drift is fitted to the last RECENT of them (it changes with the supply in a start-up),
     and until then prior is taken. Each predicted decision keeps its coarse length and
-    SPAN_SLACK_S more, and a slack of SLACK_S that grows by SPREAD_S a decision ahead. The
+    SPAN_SLACK_S more, and a slack of slack that grows by SPREAD_S a decision ahead. The
     decision that failed is still placed well by fine, which left fine steps just before it,
-    so its own events set its next window. Decisions of the coarse pass before its first ramp
-    crossing (a start-up) are kept as they are."""
+    so its own events set its next window. Events of the coarse pass before its first set pulse
+    (a start-up) are kept as they are."""
     good = before(fine, failed_at + GUARD_S) if fine is not None else before(coarse, 0.0)
-    count = min(good.ramps.size, coarse.ramps.size)
-    offsets = good.ramps[:count] - coarse.ramps[:count]
+    count = min(good.starts.size, coarse.starts.size)
+    offsets = good.starts[:count] - coarse.starts[:count]
     recent = min(count, RECENT)
     drift = np.polyfit(np.arange(recent), offsets[-recent:], 1)[0] if recent >= 3 else prior
-    index = np.arange(count, coarse.ramps.size)
+    index = np.arange(count, coarse.starts.size)
     last = offsets[-1] if count else 0.0
-    predicted = coarse.ramps[count:] + last + drift * (index - max(count - 1, 0))
-    spans = (decision_ends(coarse) - coarse.ramps)[count:] + SPAN_SLACK_S
-    slack = np.minimum(SLACK_S + SPREAD_S * (index - count), MAX_SLACK_S)
-    first = coarse.ramps[0] if coarse.ramps.size else stop
+    predicted = coarse.starts[count:] + last + drift * (index - max(count - 1, 0))
+    spans = (decision_ends(coarse) - coarse.starts)[count:] + SPAN_SLACK_S
+    slack = np.minimum(slack + SPREAD_S * (index - count), max(MAX_SLACK_S, slack))
+    first = coarse.starts[0] if coarse.starts.size else stop
     start_up = before(coarse, first - LEAD_S)
     events = Decisions(*(np.concatenate([mine, theirs]) for mine, theirs in
-                         zip((good.ramps, good.osc_edges, good.set_ends),
-                             (start_up.ramps, start_up.osc_edges, start_up.set_ends))))
+                         zip((good.starts, good.osc_edges, good.set_ends),
+                             (start_up.starts, start_up.osc_edges, start_up.set_ends))))
     return decision_windows(events, stop, predicted, spans, slack)
 
 
@@ -222,11 +240,11 @@ def read_trace(path, names, windows):
     return Trace(data[:, 0], {name: data[:, k + 1] for k, name in enumerate(names)}, windows)
 
 
-def simulate(folder, name, circuit, stop, names, windows=(), control=()):
+def simulate(folder, name, circuit, stop, names, windows=(), control=(), spacing=BREAK_S):
     """One pass of circuit (the deck's lines up to .control) to stop, coarse outside windows."""
     lines = list(circuit)
     if windows:
-        lines += breakpoint_source(windows)
+        lines += breakpoint_source(windows, spacing)
     lines += [".control", "set wr_singlescale", "save " + " ".join(names),
               f"tran {COARSE_S:g} {stop:.9g} 0 {COARSE_S:g}", *control,
               f"wrdata {name}.txt " + " ".join(f"v({n})" if "#" not in n else n for n in names),
@@ -236,12 +254,14 @@ def simulate(folder, name, circuit, stop, names, windows=(), control=()):
 
 
 def resolve(folder, name, circuit, stop, vdd, prefix="xdut.", extra=(), control=(),
-            passes=PASSES, coarse=None, coarse_only=False, drift=DRIFT_S):
+            passes=PASSES, coarse=None, coarse_only=False, drift=DRIFT_S, slack=SLACK_S,
+            spacing=BREAK_S):
     """The accepted fine pass of circuit to stop, or ClockError after passes fine passes.
 
     coarse may hold an earlier coarse pass that reaches stop; with coarse_only the coarse pass
     itself is returned. drift is the expected lag of the fine decisions behind the coarse
-    ones, per decision; the accepted pass carries the one it shows."""
+    ones, per decision; the accepted pass carries the one it shows. slack is the least widening
+    of each predicted window on either side, and spacing the breakpoints' spacing in windows."""
     names = vector_names(prefix, extra)
     if coarse is None or coarse.times[-1] < stop * (1 - 1e-9):
         coarse = simulate(folder, f"{name}_coarse", circuit, stop, names, control=control)
@@ -249,29 +269,34 @@ def resolve(folder, name, circuit, stop, vdd, prefix="xdut.", extra=(), control=
         return coarse
     predicted = decisions(coarse, vdd, prefix)
     predicted = Decisions(*(moments[moments < stop] for moments in
-                            (predicted.ramps, predicted.osc_edges, predicted.set_ends)))
-    windows = rewindow(predicted, stop, prior=drift)
+                            (predicted.starts, predicted.osc_edges, predicted.set_ends)))
+    windows = rewindow(predicted, stop, prior=drift, slack=slack)
     with open(Path(folder) / f"{name}_passes.txt", "a") as record:
         for attempt in range(1, passes + 1):
-            trace = simulate(folder, f"{name}_fine", circuit, stop, names, windows, control)
+            trace = simulate(folder, f"{name}_fine", circuit, stop, names, windows, control,
+                             spacing)
             found = decisions(trace, vdd, prefix)
             problems = unresolved(trace, found)
             fine_s = sum(end - start for start, end in windows)
+            count = min(found.starts.size, predicted.starts.size)
+            if not problems and count >= 3:
+                offsets = found.starts[:count] - predicted.starts[:count]
+                trace.drift = float(np.polyfit(np.arange(count), offsets, 1)[0])
             record.write(f"to {stop * 1e6:.4g} us, pass {attempt}: {len(windows)} windows, "
                          f"{fine_s * 1e9:.0f} ns fine, {trace.times.size} points, "
                          f"{len(problems)} unresolved"
-                         + (f", first: {problems[0][1]}" if problems else "") + "\n")
+                         + (f", first: {problems[0][1]}" if problems else
+                            f", drift {trace.drift * 1e9:.3f} ns a decision" if count >= 3 else
+                            ", too few decisions to fit the drift") + "\n")
             record.flush()
             if not problems:
                 trace.passes = attempt
-                count = min(found.ramps.size, predicted.ramps.size)
-                if count >= 3:
-                    offsets = found.ramps[:count] - predicted.ramps[:count]
-                    trace.drift = float(np.polyfit(np.arange(count), offsets, 1)[0])
                 return trace
             # windows only grow, so that a decision once resolved stays resolved even where a
             # low supply lets the next pass wander
-            windows = merge(windows + rewindow(predicted, stop, found, problems[0][0], drift), 0.0)
+            retry = [(moment - LEAD_S - slack, moment + RETRY_S) for moment, _ in problems]
+            windows = merge(windows + retry
+                            + rewindow(predicted, stop, found, problems[0][0], drift, slack), 0.0)
     raise ClockError(f"{name}: unresolved after {passes} fine passes: "
                      + "; ".join(reason for _, reason in problems[:3]))
 

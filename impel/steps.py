@@ -20,6 +20,10 @@ START_S = 1e-6
 # step 2 comes before 50 us at the slowest code-32 clock allowed
 COARSE_STOP_S = 50e-6
 AFTER_LAST_STEP_S = 1e-6
+# with XSPICE devices in the deck ngspice holds trtol at 1, so the coarse pass places each
+# decision nearly where the fine one does: 0.08 ns later a decision at tt on the extraction,
+# against about 1.3 ns in the oscillator's own benches
+STEPS_DRIFT_S = 0.1e-9
 
 
 def deck(header, netlist, root):
@@ -60,7 +64,7 @@ def main():
         if steps.size > STEPS:
             stop = min(stop, steps[STEPS] + AFTER_LAST_STEP_S)
         trace = resolve(run, "steps", circuit, stop, vdd, prefix="xosc.", extra=extra,
-                        coarse=coarse)
+                        coarse=coarse, drift=STEPS_DRIFT_S)
         osc_hz, step_s = step_figures(trace, vdd)
         highs, lows = phases(trace.times, trace["osc"], vdd / 2)
         if highs.size == 0 or lows.size == 0:

@@ -2,7 +2,11 @@
 
 Runs as a signoff command bench. Each code is a short resolved run (impel.resolve) of clock_osc
 on the corner's header and netlist, started from an operating point with the threshold settled,
-and its frequency is taken over its first whole periods. One more run switches the code from
+and its frequency is taken between falling edges of OSC, the decisions of comparator B. The
+operating point leaves comparator B's tail node at the supply, so its first decision comes about
+2 ns early, and a period between rising edges, which holds that decision, read 0.24 % short at
+code 32 at tt; the first period between falling edges starts at that decision and reads within
+0.03 % of the periods that follow. One more run switches the code from
 31 to 32, the largest change of the switch tree, and gives the threshold's settling time.
 """
 
@@ -28,6 +32,13 @@ SETTLE_SWITCH_S = 1e-6
 SETTLE_STOP_S = 20e-6
 SETTLE_WITHIN = 1e-3
 SHORTEST_PHASE = 0.25
+# at fast a code's second decision lies up to about 5 ns after its place in the coarse pass,
+# beyond the usual slack; widening three windows costs less than a second fine pass
+CODE_SLACK_S = 5e-9
+# a code is read from one period, so its decisions' timing sets the step rows: a resolved 12 us
+# run at code 32 at tt showed periods with a spread (one sigma) of 0.37 ns with breakpoints
+# every 0.17 ns, 0.14 ns at 0.12 ns and 0.06 ns at 0.08 ns, for 34 % and 89 % more points
+CODE_BREAK_S = 0.12e-9
 
 
 @dataclass
@@ -69,14 +80,15 @@ def search(frequencies, target_hz=TARGET_HZ):
 
 
 def code_clock(times, volts, level, periods=PERIODS):
-    """Frequency over the first periods whole periods, and the shortest high and low phase."""
-    rises = edges(times, volts, level)
-    if rises.size < periods + 1:
-        raise ClockError(f"{rises.size} rising edges, {periods + 1} needed")
+    """Frequency over the first periods whole periods between falling edges, and the shortest
+    high and low phase."""
+    falls = edges(times, volts, level, rising=False)
+    if falls.size < periods + 1:
+        raise ClockError(f"{falls.size} falling edges, {periods + 1} needed")
     highs, lows = phases(times, volts, level)
     if highs.size == 0 or lows.size == 0:
         raise ClockError("no whole high or low phase")
-    return periods / (rises[periods] - rises[0]), float(highs.min()), float(lows.min())
+    return periods / (falls[periods] - falls[0]), float(highs.min()), float(lows.min())
 
 
 def measure_code(run, header, netlist, vdd, code, stop):
@@ -87,13 +99,14 @@ def measure_code(run, header, netlist, vdd, code, stop):
                     title=f"clock_osc trim code {code}")
     for length in (stop, (PERIODS + 1) * LONGEST_PERIOD_S):
         coarse = resolve(folder, "code", circuit, length, vdd, coarse_only=True)
-        rises = edges(coarse.times, coarse["osc"], vdd / 2)
-        if rises.size >= PERIODS + 1:
+        falls = edges(coarse.times, coarse["osc"], vdd / 2, rising=False)
+        if falls.size >= PERIODS + 1:
             break
     else:
-        raise ClockError(f"code {code}: {rises.size} rising edges in the coarse pass")
-    end = min(length, rises[PERIODS] + 0.1 * (rises[PERIODS] - rises[0]) / PERIODS)
-    trace = resolve(folder, "code", circuit, end, vdd, coarse=coarse)
+        raise ClockError(f"code {code}: {falls.size} falling edges in the coarse pass")
+    end = min(length, falls[PERIODS] + 0.1 * (falls[PERIODS] - falls[0]) / PERIODS)
+    trace = resolve(folder, "code", circuit, end, vdd, coarse=coarse, slack=CODE_SLACK_S,
+                    spacing=CODE_BREAK_S)
     try:
         frequency, high, low = code_clock(trace.times, trace["osc"], vdd / 2)
     except ClockError as error:
@@ -110,7 +123,7 @@ def measure_codes(run, header, netlist, vdd, count):
 
     def length(code):
         period = first * (last / first) ** (code / (CODES - 1))
-        return min(longest, (PERIODS + 0.5) * period * 1.15 + 0.2e-6)
+        return min(longest, (PERIODS + 1) * period * 1.15 + 0.2e-6)
 
     with ThreadPoolExecutor(max_workers=count) as pool:
         middle = list(pool.map(lambda code: measure_code(run, header, netlist, vdd, code,

@@ -131,16 +131,20 @@ proc track {net y x1 x2 {width 0.5}} {
 
 # divider: the top units, the 63 tap segments and the base units as bars in
 # series, joined alternately at the top and the bottom
+# segments 32 to 62 are 5 % longer than a geometric series, to widen the top of the range,
+# which the comparators' delay compresses most at slow
 set tree_x 0.0
 set timing_cap 5.75
 set pitch 2.46
 set band_pitch 6.0
 set segments {64.5 63.82 63.14 62.48 61.82 61.16 60.52 59.88 59.25 58.62 58 57.39 56.78 56.18 55.59 55
     54.42 53.85 53.28 52.71 52.15 51.6 51.06 50.52 49.98 49.45 48.93 48.41 47.9 47.39 46.89 46.39
-    45.9 45.41 44.93 44.45 43.98 43.51 43.05 42.59 42.14 41.69 41.25 40.81 40.38 39.95 39.52 39.1
-    38.68 38.27 37.86 37.46 37.06 36.67 36.27 35.89 35.5 35.13 34.75 34.38 34.01 33.65 33.29}
+    48.2 47.68 47.18 46.67 46.18 45.69 45.2 44.72 44.25 43.77 43.31 42.85 42.4 41.95 41.5 41.05
+    40.61 40.18 39.75 39.33 38.91 38.5 38.08 37.68 37.27 36.89 36.49 36.1 35.71 35.33 34.95}
 set unit_bars 4
 set unit_bar 62.5
+# the base's units are 246 um, 1.6 % shorter than the top's, which widens the taps' span
+set base_bar 61.5
 
 # tap k lands on the input of the tree's first row, midway between its two bars
 proc tap_x {k} {
@@ -157,7 +161,7 @@ foreach length $segments {
     incr k
 }
 for {set b 0} {$b < 13 * $unit_bars} {incr b} {
-    lappend bars [list [expr {[tap_x 63] + 1.23 + $b}] $unit_bar]
+    lappend bars [list [expr {[tap_x 63] + 1.23 + $b}] $base_bar]
 }
 set bar_count [llength $bars]
 

@@ -130,14 +130,15 @@ def test_merge_joins_near_spans_only():
     assert resolve.merge(spans) == [(0.0, 60e-9), (500e-9, 510e-9)]
 
 
-def test_windows_run_from_the_crossing_to_the_set_pulse_end():
+def test_windows_run_from_the_set_pulse_start_to_its_end():
     trace, crossings = oscillator()
     found = resolve.decisions(trace, VDD)
-    assert found.ramps.size == 8 and found.set_ends.size == 8
+    assert found.starts.size == 8 and found.set_ends.size == 8
     windows = resolve.decision_windows(found, trace.times[-1])
     assert len(windows) == 8
     for (start, end), ramp in zip(windows, sorted(crossings["ca"] + crossings["cb"])):
-        assert start == pytest.approx(ramp - resolve.LEAD_S)
+        # the pulse rises over 0.2 ns through half the supply 20 ns after the crossing
+        assert start == pytest.approx(ramp + 20e-9 - 0.09e-9 - resolve.LEAD_S, abs=0.02e-9)
         assert end == pytest.approx(ramp + 20e-9 + 2.5e-9 + resolve.TAIL_S, abs=0.1e-9)
 
 
@@ -147,7 +148,7 @@ def test_first_windows_allow_for_the_coarse_drift():
     windows = resolve.rewindow(found, trace.times[-1])
     last = windows[-1]
     slack = min(resolve.SLACK_S + 7 * resolve.SPREAD_S, resolve.MAX_SLACK_S)
-    assert last[0] == pytest.approx(found.ramps[-1] + 7 * resolve.DRIFT_S - resolve.LEAD_S - slack)
+    assert last[0] == pytest.approx(found.starts[-1] + 7 * resolve.DRIFT_S - resolve.LEAD_S - slack)
 
 
 def test_fitted_drift_moves_the_windows_ahead():
@@ -155,10 +156,10 @@ def test_fitted_drift_moves_the_windows_ahead():
     fine_trace, _ = oscillator(period=804e-9)
     coarse = resolve.decisions(coarse_trace, VDD)
     fine = resolve.decisions(fine_trace, VDD)
-    failed_at = fine.ramps[4]
+    failed_at = fine.starts[4]
     windows = resolve.rewindow(coarse, fine_trace.times[-1], fine, failed_at)
-    for ramp, end in zip(fine.ramps, fine.set_ends):
-        assert any(start + resolve.GUARD_S <= ramp and end <= stop - resolve.GUARD_S
+    for begin, end in zip(fine.starts, fine.set_ends):
+        assert any(start + resolve.GUARD_S <= begin and end <= stop - resolve.GUARD_S
                    for start, stop in windows)
 
 
@@ -279,12 +280,12 @@ def test_search_refuses_a_short_or_broken_table():
         trim.search(broken)
 
 
-def test_code_clock_takes_the_first_whole_periods():
+def test_code_clock_takes_the_first_whole_period_between_falling_edges():
     times, volts = square([1.0e6, 1.25e6], [3.5e-6, 5e-6], step=0.1e-9)
     frequency, high, low = trim.code_clock(times, volts, VDD / 2)
     assert frequency == pytest.approx(1.0e6, rel=1e-3)
     assert high == pytest.approx(0.4e-6, abs=1e-9)
-    with pytest.raises(resolve.ClockError, match="rising edges"):
+    with pytest.raises(resolve.ClockError, match="falling edges"):
         trim.code_clock(times[times < 1.5e-6], volts[times < 1.5e-6], VDD / 2)
 
 
@@ -294,3 +295,12 @@ def test_a_code_with_a_runt_reads_a_tiny_share():
     frequency, high, low = trim.code_clock(times, volts, VDD / 2)
     code = trim.Code(7, frequency, high, low, 1)
     assert code.shortest_share < trim.SHORTEST_PHASE
+
+
+def test_a_set_node_wiggle_below_half_the_supply_starts_no_decision():
+    times = np.arange(0.0, 200e-9, 0.05e-9)
+    wiggle = 0.2 * VDD * np.clip(1 - np.abs(times - 50e-9) / 5e-9, 0, 1)
+    volts = wiggle + pulse(times, 120e-9, 125e-9)
+    starts = resolve.pulse_starts(times, volts, VDD)
+    # the pulse rises over 0.2 ns through half the supply at 120 ns
+    assert starts == pytest.approx([120e-9 - 0.09e-9], abs=0.02e-9)

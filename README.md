@@ -99,20 +99,20 @@ Areas are 14534 um2 for the reference buffer and 57107 um2 for the core.
 
 ### On-chip clock (mode, CLK_SEL high)
 
-An RC relaxation oscillator (`clock_osc`, `xschem/clock_osc.sch`) can clock the sequencer in place of the bench's CLK. Two cap_mim_m3_1 capacitors are charged in turn from a mirror of the current of a res_high_po divider and compared with a tap of the same divider, so the supply cancels to first order and the half period is set by the resistance below the tap and the capacitor. TRIM[5:0] picks one of 64 taps in geometric steps of 1.05 % through a switch tree that carries no DC current. The sequencer divides its clock by DIV + 1 through an enable, counts its clock over 64 periods of REF and reads the count out over DOUT after the last sample. With CLK_SEL low, DIV 0 and REF low the channel is the signed-off one, with START passing one more flop (SR2).
+An RC relaxation oscillator (`clock_osc`, `xschem/clock_osc.sch`) can clock the sequencer in place of the bench's CLK. Two cap_mim_m3_1 capacitors are charged in turn from a mirror of the current of a res_high_po divider and compared with a tap of the same divider, so the supply cancels to first order and the half period is set by the resistance below the tap and the capacitor. TRIM[5:0] picks one of 64 taps, in geometric steps of 1.04 % below code 32 and 1.09 % above it, through a switch tree that carries no DC current. The sequencer divides its clock by DIV + 1 through an enable, counts its clock over 64 periods of REF and reads the count out over DOUT after the last sample. With CLK_SEL low, DIV 0 and REF low the channel is the signed-off one, with START passing one more flop (SR2).
 
 | Pin | Direction | Function |
 |---|---|---|
 | CLK_SEL | input | 0: CLK from the bench; 1: the oscillator. Changed only while RST_N is low, because the clock mux is not glitch-free |
 | EN | oscillator input | oscillator on; tied to CLK_SEL in the product. RST_N is held low for at least 20 us after EN rises, the start-up time of the oscillator |
-| TRIM[5:0] | oscillator input | threshold tap, 64 codes in steps of 1.05 %, nominal code 32 |
+| TRIM[5:0] | oscillator input | threshold tap, 64 codes in steps of 1.04 to 1.09 %, nominal code 32 |
 | OSC | oscillator output | clock to the sequencer's OSC input |
 | DIV[4:0] | input | f0 = f_clock / (512 (DIV + 1)), taken at START. DVALID is then high for DIV + 1 clocks |
 | START | input | asynchronous, through two flops: high for at least two clock periods (1.7 us on the oscillator) and low for at least two before the next rising edge |
 | REF | input | 32.768 kHz from the reader, asynchronous |
 | COUNT[15:0] | on DOUT | clock cycles in 64 REF periods: QIDX 5 carries COUNT[7:0] and QIDX 6 carries COUNT[15:8], after the last sample and before DONE, only with CLK_SEL high (0 if REF did not run) |
 
-The oscillator's rows are in `signoff/clock_osc.toml`. Its layout (`layout/clock_osc.tcl`) is not signed off: its extraction still runs slow, and it predates the latch fix, so the configuration simulates the schematic and every open item is in `signoff/pending`. `make measure-clock` runs the whole channel on the oscillator outside CI.
+The oscillator's rows are in `signoff/clock_osc.toml`, which simulates the extraction of its layout (`layout/clock_osc.tcl`); every row it misses is in `signoff/pending`. `make measure-clock` runs the whole channel on the oscillator outside CI.
 
 ### Crossings
 
@@ -128,7 +128,7 @@ Build everything and run the tests and the sign-off:
 
     make test
 
-`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the reference buffer, the DAC core and the oscillator with Magic, runs the extraction and model tests with pytest, runs `signoff run` on each configuration in `signoff/`, and draws the datasheet's plots from the channel's run into `build/plots`. The channel's configuration also characterises the real-number model at each corner and sweeps it from 100 Hz to 2.4 kHz, checks the sequencer in Icarus, and takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd. The configurations run side by side, the channel's at normal priority and the others under nice, and each writes its log to `build/logs/NAME.log`.
+`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the reference buffer, the DAC core and the oscillator with Magic, runs the extraction and model tests with pytest, runs `signoff run` on each configuration in `signoff/`, and draws the datasheet's plots from the channel's run into `build/plots`. The channel's configuration also characterises the real-number model at each corner and sweeps it from 100 Hz to 2.4 kHz, checks the sequencer in Icarus, and takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd. The configurations run side by side, the channel's at normal priority and the others under nice 19, so that they take only the cores it leaves idle, and each writes its log to `build/logs/NAME.log`.
 
 The project needs the `signoff` command, with xschem, Magic, netgen, KLayout, ngspice 45 (with d_cosim and Icarus' libvvp), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` on the path, and the SKY130 PDK under `PDK_ROOT`. `.ci/run` installs pytest and matplotlib into a virtual environment under `build/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which holds every figure not met yet and every part not built yet.
 
