@@ -240,7 +240,7 @@ On-chip clock
 
 With CLK_SEL high the sequencer runs from the RC relaxation oscillator ``clock_osc`` in place of the bench's CLK, divides it by DIV + 1 for the stimulus, and reports over DOUT the number of its clock cycles in 64 periods of REF (32.768 kHz), so that each measurement names the frequency it was made at. The oscillator charges two 5.75 um by 5.75 um MIM capacitors in turn from a cascoded mirror of the current of a res_high_po divider of about 10 Mohm, and each of two comparators compares its capacitor with one tap of the same divider. The half period is then the capacitor times the resistance below the tap, and the supply cancels to first order. TRIM picks one of 64 taps, spaced in geometric steps of 1.04 % below code 32 and 1.09 % above it, through a tree of NMOS switches that carries no DC current. The larger steps widen the top of the range, which the comparators' delay compresses. An SR latch holds the state, and each capacitor is reset, and its comparator's tail switched off, from its own latch output through a delay whose slow edges start the reset and whose fast edges end it.
 
-The oscillator is drawn by ``layout/clock_osc.tcl`` (41,080 um2), and every figure below comes from its extraction, in ``signoff run signoff/clock_osc.toml`` at commit 2898e2c. Each decision of the oscillator is simulated with steps of 0.1 ns or less, and no bench showed a phase shorter than 40 % of the period. The timing capacitors are 5.75 um by 5.75 um, sized against the extracted wiring. Each reset is taken from its own latch output through a delay whose slow edges start the reset, so the set pulse outlasts the latch's flip by at least 4 ns, and the state with both latch outputs low resets both capacitors.
+The oscillator is drawn by ``layout/clock_osc.tcl`` (41,080 um2), and every figure below comes from its extraction, in the ``signoff run signoff/clock_osc.toml`` that ``.ci/run`` made on a clean clone of commit 8bc60a9. Each decision of the oscillator, from 6 ns before its set pulse starts through the latch, OSC's edge and the capacitor's reset, is simulated with steps of 0.1 ns or less. In the settled runs, the trim search and the sequencer on the oscillator no phase of OSC was shorter than 49.6 % of its period; in the start-up runs the first phases after EN or the supply are as short as 27.7 % of the final period (284 ns at slow), and no row judges them. The timing capacitors are 5.75 um by 5.75 um, sized against the extracted wiring. Each reset is taken from its own latch output through a delay whose slow edges start the reset, so the set pulse outlasts the latch's flip by at least 4 ns, and the state with both latch outputs low resets both capacitors.
 
 .. list-table::
    :header-rows: 1
@@ -250,60 +250,60 @@ The oscillator is drawn by ``layout/clock_osc.tcl`` (41,080 um2), and every figu
      - Where
      - Limit
    * - Frequency at the nominal code (32)
-     - 1.2403 MHz
+     - 1.2377 MHz
      - tt
      - 1.2288 MHz plus or minus 5 %
    * - Frequency at code 32 over 0 to 70 C and 1.62 to 1.98 V
-     - 1.2072 to 1.2649 MHz (4.65 % of the typical frequency)
+     - 1.2048 to 1.2620 MHz (4.62 % of the typical frequency)
      - hot_low, cold_high
      - 5 % between the ends
    * - Duty cycle
-     - 49.91 %
-     - cold_high
+     - 49.92 %
+     - hot_high
      - 45 to 55 %
    * - Supply current
-     - 1.724 uA (missed)
+     - 1.720 uA (missed)
      - tt
      - at most 1.5 uA (aim 1.0)
    * - Ramp through the threshold to the latch's edge
-     - 29.03 ns (missed)
+     - 29.05 ns (missed)
      - tt
      - at most 20.35 ns
    * - Set pulse's end after the latch's flip
-     - 4.01 ns
+     - 4.00 ns
      - fast
      - at least 1 ns
    * - Start-up from EN, and from VDD with EN
-     - 17.34 us, 11.61 us
+     - 17.34 us, 11.66 us
      - slow
      - at most 20 us
    * - DAC steps against 16 oscillator periods, sequencer on the oscillator
-     - 0.0004 %
+     - 0.001 %
      - tt
      - at most 0.5 %
    * - Trim error at the code found
-     - 0.45 % (code 8)
+     - 0.27 % (code 8)
      - fast
      - at most 1 %
    * - Largest trim step
-     - 1.17 %
-     - fast
+     - 1.033 % at tt, 1.139 % at fast
+     - tt; slow and fast
      - at most 1.2 %
    * - Trim span
-     - 1.793 (missed)
+     - 1.816
      - slow
      - at least 1.8
    * - Found code from either end
-     - 6 codes (code 57)
+     - 7 codes (code 56)
      - slow
      - at least 2
 
-The trim rows come from ``signoff sim signoff/clock_osc.toml clock_trim`` at tt, slow and fast on the same extraction, each code run from a settled operating point. Code 32 reads 0.18 % faster there than in the fixed-code bench, because the operating point lacks the small threshold offset that the running comparators add. The threshold settles within 0.1 % in 11.8 us at tt after the largest change of the switch tree (code 31 to 32).
-The supply current, the decision delay and the trim span at slow miss on the extraction. About 110 fF of wiring on the latch, reset and set nets is charged every period, and each fF on a comparator's output adds about 1.6 ns to the decision, while the drawn outputs carry 3.5 fF. Both are on ``signoff/pending`` with their attempts.
+The trim search runs every code from a settled operating point and times it between falling edges of OSC, after both comparators have decided once, with breakpoints every 0.12 ns in its windows. It found code 31 at tt (0.24 % from 1.2288 MHz), 56 at slow and 8 at fast, with spans of 1.826, 1.816 and 1.906. Code 32 reads 1.2378 MHz there against 1.2377 MHz in the fixed-code bench (0.01 %). The threshold settles within 0.1 % in 11.8 us at tt after the largest change of the switch tree (code 31 to 32), and in 14.2 us at slow.
+The supply current and the decision delay miss on the extraction. About 110 fF of wiring on the latch, reset and set nets is charged every period, and each fF on a comparator's output adds about 1.6 ns to the decision, while the drawn outputs carry 3.5 fF. Both are on ``signoff/pending`` with their attempts.
 
 .. figure:: trim.png
 
-   Frequency against TRIM code at tt, slow and fast on the extraction (``doc/plots.py``, from the sign-off run of commit 2898e2c with the settling fix of the next commit).
+   Frequency against TRIM code at tt, slow and fast on the extraction (``doc/plots.py``, from the clean-clone sign-off run of commit 8bc60a9).
 
 .. figure:: clock_osc.png
 

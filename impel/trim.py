@@ -156,7 +156,11 @@ def main():
     try:
         run, header, netlist, vdd = corner_environment()
         run.mkdir(parents=True, exist_ok=True)
-        codes = measure_codes(run, header, netlist, vdd, workers())
+        # the settling run, the longest single run of the search, goes beside the codes
+        with ThreadPoolExecutor(max_workers=1) as beside:
+            settled = beside.submit(settling, run, header, netlist, vdd)
+            codes = measure_codes(run, header, netlist, vdd, workers())
+            settle, settle_phase = settled.result()
         frequencies = np.array([code.frequency_hz for code in codes])
         with open(run / "trim_codes.csv", "w") as table:
             table.write("code,frequency_hz,shortest_high_ns,shortest_low_ns,fine_passes\n")
@@ -168,7 +172,6 @@ def main():
             raise ClockError(f"code {worst.code} holds a phase of "
                              f"{worst.shortest_share * 100:.1f} % of its period, under a quarter")
         found = search(frequencies)
-        settle, settle_phase = settling(run, header, netlist, vdd)
         if settle_phase * frequencies[NOMINAL_CODE] < SHORTEST_PHASE:
             raise ClockError("the settling run holds a phase under a quarter of the period")
     except ClockError as error:
