@@ -213,7 +213,7 @@ Trim readings jittered by the decisions' steps
    With the divider's base units shortened, the largest step at fast read 1.198 % at code 1 and the span at slow 1.801, both at their limits, while the steps at tt and fast wandered by about 0.1 % from code to code and those at slow, whose decisions are slower, did not. A resolved 12 us run at code 32 at tt showed the same in its periods, which spread by 0.37 ns (one sigma) with breakpoints every 0.17 ns in the windows, 0.14 ns at 0.12 ns and 0.06 ns at 0.08 ns, and not at all with a smaller step outside them (1 ns and 0.5 ns gave 0.38 and 0.35 ns). The trim search, which reads each code from one period, now places its breakpoints every 0.12 ns, for about 20 % more points a code; the other benches keep 0.17 ns.
 
 Oscillator benches starved in CI
-   The clean-clone run of commit 0b6678a ended with eleven of the oscillator's rows unmeasured: its benches had not finished after their 20 minutes. The side configurations ran under nice 10 beside the channel's, signoff started each with eight jobs, and each trim and start-up bench ran four ngspice workers of its own, so about seventy processes shared eight cores. A 6 us settled run that takes 8.6 s alone took 3.4 minutes there. The side configurations now run under nice 19, and their benches' minutes allow for waiting on the channel's configuration. With two workers a corner the clean-clone run of commit 8bc60a9 passed in 3362 s, but the planted fault's trim search, which signoff runs after the oscillator's rows, took 834 s at the end on an otherwise idle machine. The oscillator's benches now run four workers a corner, and the trim search runs its settling run beside the codes.
+   The clean-clone run of commit 0b6678a ended with eleven of the oscillator's rows unmeasured: its benches had not finished after their 20 minutes. The side configurations ran under nice 10 beside the channel's, signoff started each with eight jobs, and each trim and start-up bench ran four ngspice workers of its own, so about seventy processes shared eight cores. A 6 us settled run that takes 8.6 s alone took 3.4 minutes there. The side configurations now run under nice 19, and their benches' minutes allow for waiting on the channel's configuration. With two workers a corner the clean-clone run of commit 8bc60a9 passed in 3362 s, but the planted fault's trim search, which signoff runs after the oscillator's rows, took 834 s at the end on an otherwise idle machine. The oscillator's benches now run four workers a corner, and the trim search runs its settling run beside the codes; the fault's search then took 314 s and the clean-clone run of commit 032b7dd 2650 s, with the same tables.
 
 Fine windows from the set pulse
    Each fine window ran from the ramp's crossing of the threshold to the decision's end, about 49 ns, of which the first 28 ns are the comparator's output stage slewing at about 35 mV/ns, which ngspice's error control follows with steps of 2 ns or less. The windows now start 6 ns before the set pulse rises through 5 % of the supply, before the output buffer leaves its rail. At code 32 at tt on the extraction a trim code took 2469 points in its fine pass against 4406, and read 1.243464 MHz against 1.243519 MHz (0.004 %), with the same shortest phases (trim code runs of commit 1b67ea3's benches with either window).

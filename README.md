@@ -23,7 +23,7 @@ IMPEL is a filterless impedance-spectroscopy channel in SKY130 for a contact-len
 
 ## Results
 
-The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 8bc60a9 on 2026-12-24. That configuration ended SIGNOFF PASS, as did crossings, dac_core and dac_refbuf; signoff/clock_osc.toml ended SIGNOFF OPEN with its two failures, supply current and decision delay, on `signoff/pending`. Its 38 rows equal, figure by figure, those of the clean-clone run of commit 850f9dc. The whole of `.ci/run` took 3362 s on 8 cores, against the 30 minutes it aims at (`ci_time` on `signoff/pending`): the channel's configuration took about 26 minutes, and the oscillator's, which waits under nice 19 for the cores it leaves, ended about 30 minutes later with its planted fault's trim search. With CLK_SEL low the measurement starts one clock later than in the run of 47355d4, because START now passes two flops, and the typical magnitude error moved from 0.66 % to 0.69 %. The other locked rows have not been compared with the run of 47355d4 figure by figure. The figures in the paragraphs below the table are still those of the run of commit 47355d4.
+The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 8bc60a9 on 2026-12-24. That configuration ended SIGNOFF PASS, as did crossings, dac_core and dac_refbuf; signoff/clock_osc.toml ended SIGNOFF OPEN with its two failures, supply current and decision delay, on `signoff/pending`. Its 38 rows equal, figure by figure, those of the clean-clone run of commit 850f9dc. The whole of `.ci/run` took 3362 s on 8 cores there. The clean-clone run of commit 032b7dd, whose oscillator benches run four workers a corner, gave the same tables of the channel and the oscillator, row by row, and took 2650 s, against the 30 minutes that CI aims at (`ci_time` on `signoff/pending`). The channel's configuration takes about 24 minutes, and the oscillator's, which waits under nice 19 for the cores it leaves, ends about 20 minutes later with its planted fault's trim search. With CLK_SEL low the measurement starts one clock later than in the run of 47355d4, because START now passes two flops, and the typical magnitude error moved from 0.66 % to 0.69 %. The other locked rows have not been compared with the run of 47355d4 figure by figure. The figures in the paragraphs below the table are still those of the run of commit 47355d4.
 
 Every transistor row simulates the C-only extraction of the drawn reference buffers and DAC core. The other blocks are still simulated from their schematics with estimated wire loads, so signoff marks those rows "met on the schematic". The noise row is the .noise estimate of the specification. The model rows come from the real-number model in `model/`, whose parameters the model bench takes from block simulations at the same corner on the same netlists. The logic rows come from Icarus and from the stock OpenROAD flow.
 
