@@ -6,10 +6,10 @@ accepted once every decision it shows lies inside a window whose steps are all f
 
 A decision is the regenerative part of a comparator's edge: from LEAD_S before its set pulse
 starts the rise (through SET_START of the supply) that takes it past half the supply, through
-the latch's flip, OSC's edge and the
-capacitor's reset, to TAIL_S after the last of them. Before it, the capacitor's ramp and the
-comparator's output stage move slowly (about 35 mV/ns on cmpa at tt), the output buffer leaves
-its rail some 7 ns before the set pulse starts, and ngspice's own error control follows them.
+the latch's flip, OSC's edge and the capacitor's reset, to TAIL_S after the last of them.
+Before it, the capacitor's ramp and the comparator's output stage move slowly (about 35 mV/ns
+on cmpa at tt), the output buffer leaves its rail some 7 ns before the set pulse starts, and
+ngspice's own error control follows them.
 """
 
 import re
@@ -33,9 +33,6 @@ MERGE_S = 100e-9
 DECISION_S = 100e-9
 DRIFT_S = 1.3e-9
 SPAN_SLACK_S = 2e-9
-# a decision that fell outside its window moves later in the next pass, by about 5 ns at fast
-# (coarse steps cut it short), so its next window runs this far past it
-RETRY_S = 25e-9
 SLACK_S = 2e-9
 # a decision that fell outside its window moves later in the next pass, by about 5 ns at fast
 # (coarse steps cut it short), so its next window runs this far past it

@@ -6,8 +6,8 @@ and its frequency is taken between falling edges of OSC, the decisions of compar
 operating point leaves comparator B's tail node at the supply, so its first decision comes about
 2 ns early, and a period between rising edges, which holds that decision, read 0.24 % short at
 code 32 at tt; the first period between falling edges starts at that decision and reads within
-0.03 % of the periods that follow. One more run switches the code from
-31 to 32, the largest change of the switch tree, and gives the threshold's settling time.
+0.03 % of the periods that follow. One more run switches the code from 31 to 32, the largest
+change of the switch tree, and gives the threshold's settling time.
 """
 
 import os

@@ -131,12 +131,12 @@ proc track {net y x1 x2 {width 0.5}} {
 
 # divider: the top units, the 63 tap segments and the base units as bars in
 # series, joined alternately at the top and the bottom
-# segments 32 to 62 are 5 % longer than a geometric series, to widen the top of the range,
-# which the comparators' delay compresses most at slow
 set tree_x 0.0
 set timing_cap 5.75
 set pitch 2.46
 set band_pitch 6.0
+# segments 32 to 62 are 5 % longer than a geometric series, to widen the top of the range,
+# which the comparators' delay compresses most at slow
 set segments {64.5 63.82 63.14 62.48 61.82 61.16 60.52 59.88 59.25 58.62 58 57.39 56.78 56.18 55.59 55
     54.42 53.85 53.28 52.71 52.15 51.6 51.06 50.52 49.98 49.45 48.93 48.41 47.9 47.39 46.89 46.39
     48.2 47.68 47.18 46.67 46.18 45.69 45.2 44.72 44.25 43.77 43.31 42.85 42.4 41.95 41.5 41.05
