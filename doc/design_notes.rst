@@ -212,6 +212,9 @@ Trim code read short by its first period
 Trim readings jittered by the decisions' steps
    With the divider's base units shortened, the largest step at fast read 1.198 % at code 1 and the span at slow 1.801, both at their limits, while the steps at tt and fast wandered by about 0.1 % from code to code and those at slow, whose decisions are slower, did not. A resolved 12 us run at code 32 at tt showed the same in its periods, which spread by 0.37 ns (one sigma) with breakpoints every 0.17 ns in the windows, 0.14 ns at 0.12 ns and 0.06 ns at 0.08 ns, and not at all with a smaller step outside them (1 ns and 0.5 ns gave 0.38 and 0.35 ns). The trim search, which reads each code from one period, now places its breakpoints every 0.12 ns, for about 20 % more points a code; the other benches keep 0.17 ns.
 
+Fine passes missing their windows
+   Three cases sent a fine pass back for another. The sequencer's hand-off bench missed 156 decisions from 2.79 us on: its windows assumed the coarse pass runs 1.3 ns a decision ahead, as in the oscillator's own benches, but with XSPICE devices in the deck it ran 0.08 ns ahead; that bench now takes a prior of 0.1 ns and resolves in one pass. At fast, the second decision of some trim codes lay about 20 ns after its place in the coarse pass, and each later pass moved it about 5 ns further; a missed decision's next window now runs 25 ns past it, and a trim code's windows are widened by 5 ns. While the supply ramps, the set nodes wiggle through 5 % of the supply without a decision, and one start-up run at slow held a single fine window of 5.35 us; a set pulse now starts a decision only if it goes on to cross half the supply (``impel/resolve.py``, ``impel/steps.py``, ``impel/trim.py``; signoff sim runs at tt, slow and fast).
+
 Oscillator benches starved in CI
    The clean-clone run of commit 0b6678a ended with eleven of the oscillator's rows unmeasured: its benches had not finished after their 20 minutes. The side configurations ran under nice 10 beside the channel's, signoff started each with eight jobs, and each trim and start-up bench ran four ngspice workers of its own, so about seventy processes shared eight cores. A 6 us settled run that takes 8.6 s alone took 3.4 minutes there. The side configurations now run under nice 19, and their benches' minutes allow for waiting on the channel's configuration. With two workers a corner the clean-clone run of commit 8bc60a9 passed in 3362 s, but the planted fault's trim search, which signoff runs after the oscillator's rows, took 834 s at the end on an otherwise idle machine. The oscillator's benches now run four workers a corner, and the trim search runs its settling run beside the codes; the fault's search then took 314 s and the clean-clone run of commit 032b7dd 2650 s, with the same tables.
 
