@@ -201,7 +201,15 @@ Layout wiring on the timing and comparator nets
    The first layout routed every net of the core in one channel across the cell. Its extraction ran at 0.922 MHz against 1.237 MHz on the schematic, with a 56.7 ns decision, because ca and cb carried about 21 fF each and the comparator nodes 14 to 39 fF. A second floor plan with one tile per comparator gave 0.909 MHz and 41.8 ns, with ca at 18.3 fF, because the timing capacitors still reach their switches across a 13-track channel. Both passes were drawn before the set-pulse fix above. The layout was then redrawn by hand: timing capacitors under their switches, comparators mirrored, and each net on a track chosen in the script. On its extraction at tt the frequency was 1.2277 MHz with 5.5 um capacitors, the decision took 33.8 ns and the supply was 2.03 uA, because each fF on a comparator's output adds about 1.6 ns and about 250 fF of digital wiring was charged every period. Drawing the comparator outputs by hand (cmpa 5.6 to 3.5 fF) and moving the mirror beside its diode gave 28.9 ns and 1.82 uA, and removing the reset NORs with shorter reset, set and delay nets gave 29.0 ns and 1.72 uA. Both rows stay open. Magic counts about 3.6 fF of each timing capacitor's own plates as wiring on ca and cb, which read 8.5 and 8.0 fF.
 
 Channel bench time
-   The channel bench takes 920 s at tt on one core. Most time points lie in the conversions, after the 2 ns bridge edges, and ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device. Restoring trtol 7 halved the points but moved seven conversions by 1 LSB against a reltol 1e-4 reference, and the locked magnitude and phase errors by 25 to 29 %. Breakpoints after each output event with a 2 us maximum step kept every code and saved nothing, because the larger steps were rejected more often. The bench is unchanged.
+   The channel bench took 920 s at tt on one core. Most time points lie in the conversions, after the 2 ns bridge edges, and ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device. Restoring trtol 7 halved the points but moved seven conversions by 1 LSB against a reltol 1e-4 reference, and the locked magnitude and phase errors by 25 to 29 %; an ``option trtol=7`` in the control section is overridden by XSPICE and changes nothing. Breakpoints after each output event with a 2 us maximum step kept every code and saved nothing, because the larger steps were rejected more often.
+
+   The cost was in the two rigs sharing one deck. Over the first 1 ms at tt (ngspice runs of the bench's own deck, cut short, beside other runs), both rigs took 198 s and 8981 points, the sensor's rig alone 72 s and 8473 points: each rig's edges set the other's steps, and the matrix of both took 2.6 times as long a point as one rig's. KLU in place of Sparse took 167 s and 61 s. The two rigs share nothing but the corner, so the bench is now two decks, ``benches/channel_sensor.sp`` and ``benches/channel_reference.sp``, run side by side by ``impel/channel.py``, each with KLU. Each half takes about 250 s at tt; ``signoff sim signoff/impel.toml channel --corner tt`` took 261 s and read a magnitude error of 0.69249 % against 0.692342 %, a phase error of 0.764589 against 0.764333 deg, 7.43854 against 7.43877 uA and a reference phase of 0.408676 against 0.408582 deg (the clean-clone run of commit 032b7dd), all within 0.04 %. A 1 us maximum step took the sensor's half from 247 s to 234 s, and was not taken.
+
+Stimulus bench time
+   The stimulus bench runs 51 times in CI (nominal and 16 samples at tt, slow and fast), about 89 s each at tt. KLU took it to 71 s, and a 1 us maximum step, with the sequencer's outputs 1 us after their events, to 57 s; the staircase's steps are breakpoints, and 1 us still gives 60 points a period of the 7th harmonic. At tt the worst harmonic read -52.72 against -52.74 dBc and the largest DC 0.3734 against 0.3717 mV (0.46 %). A 2 us step took 61 s, because more steps were rejected.
+
+Comparator and oscillator benches left as they are
+   The comparator bench runs its triangle with 2 ns steps throughout, 134837 points in 34 s a sample. With a 10 ns or 20 ns maximum step the decisions went wrong (the threshold read -7.4 mV against 0.80 mV), and with breakpoints every 2 ns only around the clock's edges and 50 ns elsewhere the run kept 96122 points and moved the hysteresis by 3.5 %; the bench is unchanged. The trim search's coarse pass at 5 ns or 10 ns in place of 2 ns put OSC's falling edges 7 to 23 ns early against the fine pass, and at 10 ns found one set pulse of four, and a fine pass with 5 ns or 10 ns outside its windows moved code 32 by 0.018 % and 0.06 %; the oscillator's steps are unchanged (runs of code 32 of ``signoff sim signoff/clock_osc.toml clock_trim --corner tt``).
 
 Trim span at slow
    On the extraction the span read 1.802 at tt, 1.793 at slow and 1.880 at fast against 1.8, with the largest step 1.17 % at fast against 1.2 %. The comparators' delay, longest at slow, is a larger share of the short periods at the top of the range and compresses it. The divider's base units were made 246 um against 250 um, which widens the taps' own span from 1.916 to 1.931 and each tap step by 0.8 to 1.6 %. The span then read 1.811, 1.8004 and 1.89 at tt, slow and fast, with the largest step 1.168 % at fast (codes timed between falling edges, breakpoints every 0.12 ns). The steps at fast are largest at the low codes, about 1.15 %, and those at slow smallest at the high codes, about 0.9 %, so a wider geometric series would trade one row for the other. Segments 32 to 62 are now 5 % longer, which widens the taps' span to 1.950 and leaves the low codes as they were. The span reads 1.826, 1.816 and 1.906 at tt, slow and fast, and the largest step 1.033, 0.991 and 1.139 % (``signoff sim signoff/clock_osc.toml clock_trim`` at each corner on the extraction of this change, the third recorded attempt). Code 32 runs at 1.2377 MHz at tt.

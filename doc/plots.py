@@ -165,7 +165,7 @@ def main(argv=None):
         stimulus_stream = extract.read_stream(stimulus / "codes.txt")
         times, volts = read_record(stimulus / "electrode.txt")
         channel = args.spec / "channel" / "tt"
-        channel_streams = {name: extract.read_stream(channel / f"codes_{name}.txt")
+        channel_streams = {name: extract.read_stream(channel / f"channel_{name}" / f"codes_{name}.txt")
                            for name in ("sensor", "reference")}
         trims = {corner: read_trim(args.clock / "clock_trim" / corner / "trim_codes.csv")
                  for corner in CORNERS}

@@ -45,6 +45,28 @@ def recover(run, name, band, divider=None):
     return frequency, current / voltage
 
 
+def figures(sensor_run, reference_run, reference_ohm, band, divider=None):
+    """The channel bench's figure lines from the sensor's and the reference's records."""
+    frequency, sensor = recover(sensor_run, "sensor", band, divider)
+    _, reference = recover(reference_run, "reference", band, divider)
+
+    gain = extract.gain_from_reference(reference, reference_ohm)
+    expected = extract.sensor_admittance(frequency)
+    magnitude, phase = extract.errors(gain * sensor, expected)
+    reference_phase = abs(math.degrees(np.angle(reference)))
+    return [
+        f"frequency_hz = {frequency:.6g}",
+        f"sensor_us = {abs(gain * sensor) * 1e6:.6g}",
+        f"sensor_deg = {math.degrees(np.angle(sensor)):.6g}",
+        f"expected_us = {abs(expected) * 1e6:.6g}",
+        f"expected_deg = {math.degrees(np.angle(expected)):.6g}",
+        f"gain = {gain:.6g}",
+        f"mag_error_pct = {magnitude:.6g}",
+        f"phase_error_deg = {phase:.6g}",
+        f"reference_phase_deg = {reference_phase:.6g}",
+    ]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m impel.post")
     parser.add_argument("--reference-ohm", type=float, required=True)
@@ -56,26 +78,12 @@ def main(argv=None):
 
     run = args.run or Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        frequency, sensor = recover(run, "sensor", args.band, args.divider)
-        _, reference = recover(run, "reference", args.band, args.divider)
+        lines = figures(run, run, args.reference_ohm, args.band, args.divider)
     except extract.StreamError as error:
         print(f"channel post: {error}", file=sys.stderr)
         return 1
-
-    gain = extract.gain_from_reference(reference, args.reference_ohm)
-    expected = extract.sensor_admittance(frequency)
-    magnitude, phase = extract.errors(gain * sensor, expected)
-    reference_phase = abs(math.degrees(np.angle(reference)))
-
-    print(f"frequency_hz = {frequency:.6g}")
-    print(f"sensor_us = {abs(gain * sensor) * 1e6:.6g}")
-    print(f"sensor_deg = {math.degrees(np.angle(sensor)):.6g}")
-    print(f"expected_us = {abs(expected) * 1e6:.6g}")
-    print(f"expected_deg = {math.degrees(np.angle(expected)):.6g}")
-    print(f"gain = {gain:.6g}")
-    print(f"mag_error_pct = {magnitude:.6g}")
-    print(f"phase_error_deg = {phase:.6g}")
-    print(f"reference_phase_deg = {reference_phase:.6g}")
+    for line in lines:
+        print(line)
     return 0
 
 

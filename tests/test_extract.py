@@ -199,6 +199,25 @@ def test_channel_post_prints_figures(tmp_path, capsys):
     assert float(printed["expected_us"]) == pytest.approx(0.3919, rel=1e-3)
 
 
+def test_channel_figures_from_the_two_halves_folders(tmp_path, capsys):
+    """The channel bench runs its sensor and reference decks in folders of their own; the
+    figures from the two folders equal those of one folder holding both records."""
+    expected = extract.sensor_admittance(synthetic.FREQUENCY)
+    write_run(tmp_path, codes_for(expected), codes_for(1 / 1.8e6))
+    assert post.main(["--reference-ohm", "1.8e6", "--run", str(tmp_path)]) == 0
+    together = capsys.readouterr().out.splitlines()
+
+    for half in ("sensor", "reference"):
+        folder = tmp_path / f"channel_{half}"
+        folder.mkdir()
+        for record in (f"codes_{half}.txt", f"electrode_{half}.txt"):
+            (tmp_path / record).rename(folder / record)
+    apart = post.figures(tmp_path / "channel_sensor", tmp_path / "channel_reference", 1.8e6, 3)
+    assert apart == together
+    with pytest.raises(FileNotFoundError, match="codes_reference.txt"):
+        post.figures(tmp_path / "channel_sensor", tmp_path / "channel_sensor", 1.8e6, 3)
+
+
 def with_count(codes, count):
     lines = codes.splitlines()
     return "\n".join(lines[:-1] + [f"count {count}"] + lines[-1:]) + "\n"

@@ -1,12 +1,17 @@
-IMPEL channel at 2.4 kHz in band 3, on the bench sensor and on a reference resistor
+IMPEL channel at 2.4 kHz in band 3: the bench sensor's half of the channel bench
+
+* The channel bench is two runs side by side, one rig each (impel/channel.py): the sensor here,
+* the reference resistor in channel_reference.sp. Each rig has its own supplies, references,
+* bias and sequencer, so the two share nothing but the corner; in one deck every edge of either
+* rig set the other's steps, and the pair took 2.75 times one rig's time.
 
 .include $ROOT/spice/dac.spice
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-* keep rref in step with the post's --reference-ohm
-.param rref=1.8meg
+* KLU solves the extracted core's matrix about 15 % faster than Sparse (it breaks only .noise)
+.option klu
 
 * bench sensor: 100 ohm in series with 20 pF parallel to 4 Mohm
 rser drv_s sensor_mid 100
@@ -17,30 +22,19 @@ xsensor drv_s sns_s cmp_s
 + s_sel4 s_sel3 s_sel2 s_sel1 s_sel0 s_int_rst s_band_en2 s_band_en1 s_band_en0 s_track
 + s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk rig
 
-* reference resistor, the magnitude calibration
-rref drv_r sns_r {rref}
-xreference drv_r sns_r cmp_r
-+ r_sel16 r_sel15 r_sel14 r_sel13 r_sel12 r_sel11 r_sel10 r_sel9 r_sel8 r_sel7 r_sel6 r_sel5
-+ r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_int_rst r_band_en2 r_band_en1 r_band_en0 r_track
-+ r_b7 r_b6 r_b5 r_b4 r_b3 r_b2 r_b1 r_b0 r_d1 r_d0 r_cmp_clk rig
-
-* One co-simulation runs both sequencers, because ngspice mishandles two d_cosim instances.
 * Every output leaves 500 ns after its Verilog event, no less than the largest time step,
-* so d_cosim never cuts a step back behind the Verilog time; the code streams are logged
+* so d_cosim never cuts a step back behind the Verilog time; the code stream is logged
 * with the same shift.
-.model sequencers d_cosim delay=500n simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/impel_cosim_pair.vvp" "+output_delay_ps:500000"
-+ "+codes_sensor:codes_sensor.txt" "+codes_reference:codes_reference.txt"]
+.model sequencer d_cosim delay=500n simulation="ivlng"
++ sim_args=["$ROOT/build/rtl/impel_cosim.vvp" "+output_delay_ps:500000"
++ "+codes:codes_sensor.txt"]
 
-ain [rst_n start band1 band0 cmp_s cmp_r] [x_rst_n x_start x_band1 x_band0 x_cmp_s x_cmp_r] to_digital
-aseq [x_rst_n x_start x_band1 x_band0 x_cmp_s x_cmp_r]
+ain [rst_n start band1 band0 cmp_s] [x_rst_n x_start x_band1 x_band0 x_cmp_s] to_digital
+aseq [x_rst_n x_start x_band1 x_band0 x_cmp_s]
 + [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 ds_sel8 ds_sel7 ds_sel6
 +  ds_sel5 ds_sel4 ds_sel3 ds_sel2 ds_sel1 ds_sel0 ds_int_rst ds_band_en2 ds_band_en1 ds_band_en0
-+  ds_track ds_b7 ds_b6 ds_b5 ds_b4 ds_b3 ds_b2 ds_b1 ds_b0 ds_d1 ds_d0 ds_cmp_clk ds_dvalid ds_done
-+  dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
-+  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
-+  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk dr_dvalid dr_done]
-+ sequencers
++  ds_track ds_b7 ds_b6 ds_b5 ds_b4 ds_b3 ds_b2 ds_b1 ds_b0 ds_d1 ds_d0 ds_cmp_clk ds_dvalid ds_done]
++ sequencer
 
 aout_s [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 ds_sel8 ds_sel7 ds_sel6
 +  ds_sel5 ds_sel4 ds_sel3 ds_sel2 ds_sel1 ds_sel0 ds_int_rst ds_band_en2 ds_band_en1 ds_band_en0
@@ -50,15 +44,8 @@ aout_s [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 d
 +  s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk s_done] to_analog
 rdone_s s_done 0 1meg
 
-aout_r [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
-+  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
-+  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk]
-+ [r_sel16 r_sel15 r_sel14 r_sel13 r_sel12 r_sel11 r_sel10 r_sel9 r_sel8 r_sel7 r_sel6 r_sel5
-+  r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_int_rst r_band_en2 r_band_en1 r_band_en0 r_track
-+  r_b7 r_b6 r_b5 r_b4 r_b3 r_b2 r_b1 r_b0 r_d1 r_d0 r_cmp_clk] to_analog
-
 .control
-save drv_s sns_s drv_r sns_r s_done
+save drv_s sns_s s_done
 + v.xsensor.vdd#branch v.xsensor.vcom#branch v.xsensor.vrefp#branch v.xsensor.vrefn#branch
 + v.xsensor.vbias#branch
 + v.xsensor.xchannel.vprobe_bias#branch v.xsensor.xchannel.vprobe_dac#branch
@@ -88,8 +75,6 @@ let adc_current = v.xsensor.xchannel.vprobe_adc#branch
 wrdata adc_current.txt adc_current
 
 let electrode_sensor = v(drv_s) - v(sns_s)
-let electrode_reference = v(drv_r) - v(sns_r)
 wrdata electrode_sensor.txt electrode_sensor
-wrdata electrode_reference.txt electrode_reference
 .endc
 .end
