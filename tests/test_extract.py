@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from impel import extract, harmonics, post
+from impel import count, extract, harmonics, post
 from tests import synthetic
 
 CASES = Path(__file__).parent / "cases"
@@ -274,3 +274,24 @@ def test_worst_harmonic_picks_the_largest_in_either_order(order):
     phasors[order[0]] = 0.02
     phasors[order[1]] = 0.001
     assert harmonics.worst_harmonic_dbc(phasors) == pytest.approx(20 * math.log10(0.02))
+
+
+def test_count_check_reads_each_half_from_its_own_folder(tmp_path):
+    """The clock run's halves keep their streams in folders of their own; a count within one
+    of the clock's passes, one off by two fails, and a missing stream fails."""
+    clock_hz = 1.23767e6
+    expected = count.expected_count(clock_hz)
+    codes = (CASES / "four_windows.txt").read_text()
+    folders = {}
+    for name, counted in (("sensor", round(expected)), ("reference", round(expected) + 2)):
+        folders[name] = tmp_path / name
+        folders[name].mkdir()
+        (folders[name] / f"codes_{name}.txt").write_text(with_count(codes, counted))
+
+    lines, failures = count.check(folders, clock_hz)
+    assert f"count_sensor = {round(expected)}" in lines
+    assert len(failures) == 1 and "reference counted" in failures[0]
+
+    (folders["sensor"] / "codes_sensor.txt").unlink()
+    _, failures = count.check(folders, clock_hz)
+    assert len(failures) == 2 and "codes_sensor.txt" in failures[0]

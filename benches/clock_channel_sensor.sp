@@ -1,15 +1,17 @@
-IMPEL channel at 2.4 kHz in band 3 on a clean clock at the on-chip clock's frequency, on the bench sensor and on a reference resistor
+IMPEL channel at 2.4 kHz in band 3 on a clean clock at the on-chip clock's frequency: the bench sensor's half
+
+* run beside clock_channel_reference.sp by impel/channel.py, as the channel bench's two halves
 
 .include $ROOT/spice/dac.spice
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-* keep rref in step with the post's --reference-ohm
-.param rref=1.8meg
+* KLU solves the extracted core's matrix faster than Sparse (it breaks only .noise)
+.option klu
 
-* the oscillator bench's frequency at the corner, given by make measure-clock as --at osc_hz
-.param osc_hz=1.2288e6
+* osc_hz, the oscillator bench's frequency at the corner, comes in the corner's header from
+* make measure-clock's --at osc_hz; a default here would override it
 
 * bench sensor: 100 ohm in series with 20 pF parallel to 4 Mohm
 rser drv_s sensor_mid 100
@@ -20,26 +22,22 @@ xsensor drv_s sns_s cmp_s
 + s_sel4 s_sel3 s_sel2 s_sel1 s_sel0 s_int_rst s_band_en2 s_band_en1 s_band_en0 s_track
 + s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk rig
 
-* reference resistor, the magnitude calibration
-rref drv_r sns_r {rref}
-xreference drv_r sns_r cmp_r
-+ r_sel16 r_sel15 r_sel14 r_sel13 r_sel12 r_sel11 r_sel10 r_sel9 r_sel8 r_sel7 r_sel6 r_sel5
-+ r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_int_rst r_band_en2 r_band_en1 r_band_en0 r_track
-+ r_b7 r_b6 r_b5 r_b4 r_b3 r_b2 r_b1 r_b0 r_d1 r_d0 r_cmp_clk rig
-
 .include $ROOT/benches/clock_source.spice
 
 * OSC from a pulse source, so that no solver artefact of the oscillator reaches the sequencer
 vosc_clock osc_src 0 pulse(0 {vdd} 1u 1n 1n {0.5/osc_hz - 1n} {1/osc_hz})
 rosc_clock osc_src osc 100
 
-* One co-simulation runs both sequencers from OSC. Every output leaves 500 ns after its Verilog
-* event, and each clock edge enters through a bridge with set edges.
+* The co-simulation runs the pair of sequencers from OSC, as the product's two channels
+* would; this half connects the sensor one, and the reference one runs with its comparator
+* input low and its outputs unconnected, its stream in codes_idle.txt. Every output leaves
+* 500 ns after its Verilog event, and each clock edge enters through a bridge with set edges.
 .model sequencers d_cosim delay=500n simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/impel_cosim_osc.vvp" "+output_delay_ps:500000"
-+ "+codes_sensor:codes_sensor.txt" "+codes_reference:codes_reference.txt"]
++ "+codes_sensor:codes_sensor.txt" "+codes_reference:codes_idle.txt"]
 
 ain [rst_n start band1 band0 cmp_s cmp_r] [x_rst_n x_start x_band1 x_band0 x_cmp_s x_cmp_r] to_digital
+vcmp_idle cmp_r 0 0
 aclock [osc ref] [x_osc x_ref] clock_in
 aseq [x_rst_n x_start x_band1 x_band0 x_cmp_s x_cmp_r x_osc x_ref]
 + [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 ds_sel8 ds_sel7 ds_sel6
@@ -58,15 +56,8 @@ aout_s [ds_sel16 ds_sel15 ds_sel14 ds_sel13 ds_sel12 ds_sel11 ds_sel10 ds_sel9 d
 +  s_b7 s_b6 s_b5 s_b4 s_b3 s_b2 s_b1 s_b0 s_d1 s_d0 s_cmp_clk s_done] to_analog
 rdone_s s_done 0 1meg
 
-aout_r [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 dr_sel8 dr_sel7 dr_sel6
-+  dr_sel5 dr_sel4 dr_sel3 dr_sel2 dr_sel1 dr_sel0 dr_int_rst dr_band_en2 dr_band_en1 dr_band_en0
-+  dr_track dr_b7 dr_b6 dr_b5 dr_b4 dr_b3 dr_b2 dr_b1 dr_b0 dr_d1 dr_d0 dr_cmp_clk]
-+ [r_sel16 r_sel15 r_sel14 r_sel13 r_sel12 r_sel11 r_sel10 r_sel9 r_sel8 r_sel7 r_sel6 r_sel5
-+  r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_int_rst r_band_en2 r_band_en1 r_band_en0 r_track
-+  r_b7 r_b6 r_b5 r_b4 r_b3 r_b2 r_b1 r_b0 r_d1 r_d0 r_cmp_clk] to_analog
-
 .control
-save drv_s sns_s drv_r sns_r s_done osc
+save drv_s sns_s s_done osc
 + v.xsensor.vdd#branch v.xsensor.vcom#branch v.xsensor.vrefp#branch v.xsensor.vrefn#branch
 + v.xsensor.vbias#branch
 + v.xsensor.xchannel.vprobe_bias#branch v.xsensor.xchannel.vprobe_dac#branch
@@ -101,8 +92,6 @@ let adc_current = v.xsensor.xchannel.vprobe_adc#branch
 wrdata adc_current.txt adc_current
 
 let electrode_sensor = v(drv_s) - v(sns_s)
-let electrode_reference = v(drv_r) - v(sns_r)
 wrdata electrode_sensor.txt electrode_sensor
-wrdata electrode_reference.txt electrode_reference
 .endc
 .end
