@@ -7,8 +7,6 @@ IMPEL channel at 2.4 kHz in band 3 on a clean clock at the on-chip clock's frequ
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-* KLU solves the extracted core's matrix faster than Sparse (it breaks only .noise)
-.option klu
 
 * osc_hz, the oscillator bench's frequency at the corner, comes in the corner's header from
 * make measure-clock's --at osc_hz; a default here would override it

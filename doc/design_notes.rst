@@ -203,7 +203,7 @@ Layout wiring on the timing and comparator nets
 Channel bench time
    The channel bench took 920 s at tt on one core. Most time points lie in the conversions, after the 2 ns bridge edges, and ngspice lowers trtol to 1 for the whole circuit once it holds an XSPICE device. Restoring trtol 7 halved the points but moved seven conversions by 1 LSB against a reltol 1e-4 reference, and the locked magnitude and phase errors by 25 to 29 %; an ``option trtol=7`` in the control section is overridden by XSPICE and changes nothing. Breakpoints after each output event with a 2 us maximum step kept every code and saved nothing, because the larger steps were rejected more often.
 
-   The cost was in the two rigs sharing one deck. Over the first 1 ms at tt (ngspice runs of the bench's own deck, cut short, beside other runs), both rigs took 198 s and 8981 points, the sensor's rig alone 72 s and 8473 points: each rig's edges set the other's steps, and the matrix of both took 2.6 times as long a point as one rig's. KLU in place of Sparse took 167 s and 61 s. The two rigs share nothing but the corner, so the bench is now two decks, ``benches/channel_sensor.sp`` and ``benches/channel_reference.sp``, run side by side by ``impel/channel.py``, each with KLU. Each half takes about 250 s at tt; ``signoff sim signoff/impel.toml channel --corner tt`` took 261 s and read a magnitude error of 0.69249 % against 0.692342 %, a phase error of 0.764589 against 0.764333 deg, 7.43854 against 7.43877 uA and a reference phase of 0.408676 against 0.408582 deg (the clean-clone run of commit 032b7dd), all within 0.04 %. A 1 us maximum step took the sensor's half from 247 s to 234 s, and was not taken.
+   The cost was in the two rigs sharing one deck. Over the first 1 ms at tt (ngspice runs of the bench's own deck, cut short, beside other runs), both rigs took 198 s and 8981 points, the sensor's rig alone 72 s and 8473 points: each rig's edges set the other's steps, and the matrix of both took 2.6 times as long a point as one rig's. KLU in place of Sparse took 167 s and 61 s. The two rigs share nothing but the corner, so the bench is now two decks, ``benches/channel_sensor.sp`` and ``benches/channel_reference.sp``, run side by side by ``impel/channel.py``. With KLU each half took about 250 s at tt, and ``signoff sim signoff/impel.toml channel --corner tt`` took 261 s and read a magnitude error of 0.69249 % against 0.692342 %, a phase error of 0.764589 against 0.764333 deg, 7.43854 against 7.43877 uA and a reference phase of 0.408676 against 0.408582 deg (the clean-clone run of commit 032b7dd), all within 0.04 %. A 1 us maximum step took the sensor's half from 247 s to 234 s, and was not taken. In the clean-clone run of commit 33acc55 the reference's half at slow crawled with KLU: after 25 minutes of CPU it had reached 1.79 ms of 3.52 ms, while the sensor's half at slow ended in 7.5 minutes. Over the first 1 ms at slow the reference's deck took 100 s with Sparse and had not finished after 230 s with KLU, so the channel decks solve with Sparse again and the run was stopped.
 
 Stimulus bench time
    The stimulus bench runs 51 times in CI (nominal and 16 samples at tt, slow and fast), about 89 s each at tt. KLU took it to 71 s, and a 1 us maximum step, with the sequencer's outputs 1 us after their events, to 57 s; the staircase's steps are breakpoints, and 1 us still gives 60 points a period of the 7th harmonic. At tt the worst harmonic read -52.72 against -52.74 dBc and the largest DC 0.3734 against 0.3717 mV (0.46 %). A 2 us step took 61 s, because more steps were rejected.

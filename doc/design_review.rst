@@ -179,5 +179,5 @@ The first landing of the on-chip clock was reviewed on its oscillator, its bench
    * - CR6
      - ``.ci/run`` took 1945 s, with the trim search at all seven corners of its configuration.
      - every landing waits on it
-     - configurations run side by side, the channel's at normal priority and the others under nice 19, with eight workers a corner in the trim search; each bench runs only at the corners its rows name; the fine windows cover the regenerative part of each decision only; the channel bench runs its sensor's and reference's rigs as two decks side by side, and the channel and stimulus decks solve with KLU (design notes "Channel bench time", "Stimulus bench time")
+     - configurations run side by side, the channel's at normal priority and the others under nice 19, with eight workers a corner in the trim search; each bench runs only at the corners its rows name; the fine windows cover the regenerative part of each decision only; the channel bench runs its sensor's and reference's rigs as two decks side by side, and the stimulus deck solves with KLU (design notes "Channel bench time", "Stimulus bench time")
      - ``.ci/run`` prints its time
