@@ -12,7 +12,9 @@ vcm vcm_src 0 {vdd/2}
 
 * input difference built in series on the positive side
 vcentre c1 vcm_src dc {centre}
-vtriangle c2 c1 pwl(0 {-8m*triangle} {80*period} {8m*triangle} {160*period} {-8m*triangle})
+* 0.2 mV a clock over +-4 mV, twice the 2 mV offset row; a threshold outside it gives no
+* crossing, so the bench fails
+vtriangle c2 c1 pwl(0 {-4m*triangle} {40*period} {4m*triangle} {80*period} {-4m*triangle})
 vsquare c3 c2 pulse({-overdrive} {overdrive} {2*period} 1n 1n {2*period-2n} {4*period})
 rsp c3 inp 10k
 csp inp 0 2.8p
@@ -29,7 +31,7 @@ cload out 0 10f
 
 .control
 save vdd inp inn clk out
-let stop = 160 * period
+let stop = 80 * period
 tran 2n $&stop
 let half = v(vdd)[0] / 2
 let difference = v(inp) - v(inn)

@@ -301,6 +301,32 @@ The oscillator is drawn by ``layout/clock_osc.tcl`` (41,080 um2), and every figu
 The trim search runs every code from a settled operating point and times it between falling edges of OSC, after both comparators have decided once, with breakpoints every 0.12 ns in its windows. It found code 31 at tt (0.24 % from 1.2288 MHz), 56 at slow and 8 at fast, with spans of 1.826, 1.816 and 1.906. Code 32 reads 1.2378 MHz there against 1.2377 MHz in the fixed-code bench (0.01 %). The threshold settles within 0.1 % in 11.8 us at tt after the largest change of the switch tree (code 31 to 32), and in 14.2 us at slow.
 The supply current and the decision delay miss on the extraction. About 110 fF of wiring on the latch, reset and set nets is charged every period, and each fF on a comparator's output adds about 1.6 ns to the decision, while the drawn outputs carry 3.5 fF. Both are on ``signoff/pending`` with their attempts.
 
+The whole channel was also run on the oscillator's frequency, outside CI, by ``make measure-clock`` on a clean clone of commit 2de638d. The oscillator bench gave 1.23767 MHz at code 32 at tt on the extraction, and the channel then ran from a clean pulse source at that frequency, with CLK_SEL high and DIV 0, its sensor's and reference's rigs side by side as in the channel bench. Each sequencer counted 2417 clock cycles in 64 REF periods against 2417.3, so the stimulus ran at 2417 Hz and the measurement was referred to the sensor's admittance there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt, clean clock at 1.23767 MHz
+     - Value
+     - Limit at 2.4 kHz
+   * - Count of each sequencer (expected 2417.3)
+     - 2417
+     - within 1 count
+   * - Magnitude error
+     - 0.526 %
+     - at most 3 %
+   * - Phase error
+     - 1.057 deg
+     - at most 3 deg
+   * - Recovered phase of the reference resistor
+     - 0.728 deg
+     - at most 5 deg
+   * - Mean supply current from START to DONE
+     - 7.440 uA
+     - at most 20 uA
+
+The sensor was recovered as 0.3954 uS at 49.48 deg against its analytic 0.3934 uS at 50.54 deg at 2417 Hz. Each half ran 28 minutes on one core.
+
 .. figure:: trim.png
 
    Frequency against TRIM code at tt, slow and fast on the extraction (``doc/plots.py``, from the clean-clone sign-off run of commit 8bc60a9).

@@ -208,8 +208,8 @@ Channel bench time
 Stimulus bench time
    The stimulus bench runs 51 times in CI (nominal and 16 samples at tt, slow and fast), about 89 s each at tt. KLU took it to 71 s, and a 1 us maximum step, with the sequencer's outputs 1 us after their events, to 57 s; the staircase's steps are breakpoints, and 1 us still gives 60 points a period of the 7th harmonic. At tt the worst harmonic read -52.72 against -52.74 dBc and the largest DC 0.3734 against 0.3717 mV (0.46 %). A 2 us step took 61 s, because more steps were rejected.
 
-Comparator and oscillator benches left as they are
-   The comparator bench runs its triangle with 2 ns steps throughout, 134837 points in 34 s a sample. With a 10 ns or 20 ns maximum step the decisions went wrong (the threshold read -7.4 mV against 0.80 mV), and with breakpoints every 2 ns only around the clock's edges and 50 ns elsewhere the run kept 96122 points and moved the hysteresis by 3.5 %; the bench is unchanged. The trim search's coarse pass at 5 ns or 10 ns in place of 2 ns put OSC's falling edges 7 to 23 ns early against the fine pass, and at 10 ns found one set pulse of four, and a fine pass with 5 ns or 10 ns outside its windows moved code 32 by 0.018 % and 0.06 %; the oscillator's steps are unchanged (runs of code 32 of ``signoff sim signoff/clock_osc.toml clock_trim --corner tt``).
+Comparator and oscillator bench time
+   The comparator bench runs its triangle with 2 ns steps throughout, 134837 points in 34 s a sample (48 samples in CI). With a 10 ns or 20 ns maximum step the decisions went wrong (the threshold read -7.4 mV against 0.80 mV), and with breakpoints every 2 ns only around the clock's edges and 50 ns elsewhere the run kept 96122 points and moved the hysteresis by 3.5 %. The steps are kept, and the triangle now spans +-4 mV in 40 clocks each way in place of +-8 mV in 80, with the same 0.2 mV a clock on the same grid of input values, twice the 2 mV of the offset row. Sample 1 at tt then took 16.6 s and read 0.799994 mV of threshold and 0.0088374 mV of hysteresis against 0.799993 and 0.0088357 mV (ngspice runs of the bench's own deck). The trim search's coarse pass at 5 ns or 10 ns in place of 2 ns put OSC's falling edges 7 to 23 ns early against the fine pass, and at 10 ns found one set pulse of four, and a fine pass with 5 ns or 10 ns outside its windows moved code 32 by 0.018 % and 0.06 %; the oscillator's steps are unchanged (runs of code 32 of ``signoff sim signoff/clock_osc.toml clock_trim --corner tt``).
 
 Trim span at slow
    On the extraction the span read 1.802 at tt, 1.793 at slow and 1.880 at fast against 1.8, with the largest step 1.17 % at fast against 1.2 %. The comparators' delay, longest at slow, is a larger share of the short periods at the top of the range and compresses it. The divider's base units were made 246 um against 250 um, which widens the taps' own span from 1.916 to 1.931 and each tap step by 0.8 to 1.6 %. The span then read 1.811, 1.8004 and 1.89 at tt, slow and fast, with the largest step 1.168 % at fast (codes timed between falling edges, breakpoints every 0.12 ns). The steps at fast are largest at the low codes, about 1.15 %, and those at slow smallest at the high codes, about 0.9 %, so a wider geometric series would trade one row for the other. Segments 32 to 62 are now 5 % longer, which widens the taps' span to 1.950 and leaves the low codes as they were. The span reads 1.826, 1.816 and 1.906 at tt, slow and fast, and the largest step 1.033, 0.991 and 1.139 % (``signoff sim signoff/clock_osc.toml clock_trim`` at each corner on the extraction of this change, the third recorded attempt). Code 32 runs at 1.2377 MHz at tt.

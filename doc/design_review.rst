@@ -160,7 +160,7 @@ The first landing of the on-chip clock was reviewed on its oscillator, its bench
      - The co-simulation decks put the same oscillator into steps of 20 ns and 0.5 us, so each runt reached the sequencer as a clock edge or was lost.
      - the clock-mode figures came from solver artefacts
      - the oscillator-to-sequencer hand-off is judged with resolved edges and the runt check; the whole channel runs from a clean clock at the frequency that the oscillator bench measured, and the sequencer's count is checked against it. The clock bridge has one threshold, because a bridge with a band between its thresholds gave the sequencer two rising edges per clock.
-     - bench ``clock_steps`` (rows ``steps_clock_ratio`` and ``steps_shortest_phase``); ``make measure-clock`` (``impel/count.py``)
+     - bench ``clock_steps`` (rows ``steps_clock_ratio`` and ``steps_shortest_phase``); ``make measure-clock`` (``impel/channel.py --count``, ``impel/count.py``), run at commit 2de638d: both sequencers counted 2417 against 2417.3 (datasheet, "On-chip clock")
    * - CR3
      - The set pulse outlasted the latch's flip by about 0.4 ns at tt, because the reset started from the raw qb through a NOR with a high threshold.
      - an extra short cycle when the latch falls back
