@@ -60,16 +60,18 @@ build/rtl/impel_cosim_osc.vvp: rtl/impel_cosim_osc.sv $(RTL) $(LOG)
 pytest:
 	$(VENV)/bin/python -m pytest -q tests
 
-# The channel's configuration holds the longest single runs, so it starts first at normal
-# priority. The others start beside it at once under nice 19 (a weight of 15 against 1024), so
-# they take the cores that it leaves idle and barely slow its channel bench; their benches'
-# minutes allow for the wait. Each writes build/logs/NAME.log, printed when
-# it ends, and the target fails once all have ended if any ended in anything but SIGNOFF PASS
-# or SIGNOFF OPEN.
+# The channel's configuration starts first at normal priority. The others start beside it at
+# once under nice 19 (a weight of 15 against 1024), so they take the cores that it leaves idle;
+# their benches' minutes allow for the wait. They run four jobs each, because every ngspice run
+# beyond the cores is switched in and out and slows the others: with eight jobs and eight
+# trim workers a corner, .ci/run took 3167 s and 23000 CPU seconds. Each writes
+# build/logs/NAME.log, printed when it ends, and the target fails once all have ended if any
+# ended in anything but SIGNOFF PASS or SIGNOFF OPEN.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_CONFIG := signoff/impel.toml
 SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 CORES ?= $(shell nproc)
+SIDE_JOBS ?= 4
 LOGS := build/logs
 
 signoff: netlists rtl layout
@@ -77,12 +79,12 @@ signoff: netlists rtl layout
 	@rm -f $(LOGS)/*.log $(LOGS)/*.status
 	@run() { \
 	  name=$$(basename $$1 .toml); \
-	  $$2 signoff run -j $(CORES) $$1 >$(LOGS)/$$name.log 2>&1; \
+	  $$2 signoff run -j $$3 $$1 >$(LOGS)/$$name.log 2>&1; \
 	  echo $$? >$(LOGS)/$$name.status; \
 	  echo "== $$1 (exit $$(cat $(LOGS)/$$name.status))"; cat $(LOGS)/$$name.log; \
 	}; \
-	run $(MAIN_CONFIG) "" & \
-	for config in $(SIDE_CONFIGS); do run $$config "nice -n 19" & done; \
+	run $(MAIN_CONFIG) "" $(CORES) & \
+	for config in $(SIDE_CONFIGS); do run $$config "nice -n 19" $(SIDE_JOBS) & done; \
 	wait; \
 	echo "== verdicts"; failed=0; \
 	for config in $(CONFIGS); do \

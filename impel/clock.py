@@ -230,11 +230,10 @@ def corner_environment():
 
 
 # runs of one corner side by side, one ngspice thread each; CI starts this configuration
-# under nice 19, so the extra workers only fill cores that the channel's configuration leaves
-# idle, and the planted fault's trim search at one corner, which runs last, takes all eight
-# cores with its settling run beside them
+# under nice 19 with four jobs, so the workers fill cores that the channel's configuration
+# leaves idle, and eight a corner slowed every run by switching (design notes)
 def workers():
-    return max(1, int(os.environ.get("IMPEL_WORKERS", "8")))
+    return max(1, int(os.environ.get("IMPEL_WORKERS", "4")))
 
 
 def main(argv=None):
