@@ -226,6 +226,9 @@ Fine passes missing their windows
 Oscillator benches starved in CI
    The clean-clone run of commit 0b6678a ended with eleven of the oscillator's rows unmeasured: its benches had not finished after their 20 minutes. The side configurations ran under nice 10 beside the channel's, signoff started each with eight jobs, and each trim and start-up bench ran four ngspice workers of its own, so about seventy processes shared eight cores. A 6 us settled run that takes 8.6 s alone took 3.4 minutes there. The side configurations now run under nice 19, and their benches' minutes allow for waiting on the channel's configuration. With two workers a corner the clean-clone run of commit 8bc60a9 passed in 3362 s, but the planted fault's trim search, which signoff runs after the oscillator's rows, took 834 s at the end on an otherwise idle machine. The oscillator's benches now run four workers a corner, and the trim search runs its settling run beside the codes; the fault's search then took 314 s and the clean-clone run of commit 032b7dd 2650 s, with the same tables.
 
+Runs beyond the cores
+   With the channel bench as two decks, KLU and 1 us steps in the stimulus deck, the comparator's shorter triangle and eight trim workers a corner, the clean-clone run of commit a77f0c2 passed in 3167 s against 2650 s for commit 032b7dd, and used 23000 CPU seconds, about 1.6 times the sum of its runs timed alone. The channel's configuration ended after 1360 s, its channel bench taking about 820 s a corner against 400 s with four runs on the machine, and the oscillator's trim searches, start-up runs and hand-off bench then ran side by side as some 30 ngspice processes on eight cores and took 1500 s more. Every process beyond the cores is switched in and out and slows the others, so the side configurations now run four jobs each and the oscillator's benches four workers a corner. The clean-clone run of commit 2a123ff then passed in 2887 s and 19970 CPU seconds, with the channel bench at 719 to 750 s a corner. Its oscillator's trim searches at slow and fast waited for free jobs behind the start-up runs, so the oscillator's configuration ended 1548 s after the channel's, and its planted fault's search ran last on four workers in 380 s.
+
 Fine windows from the set pulse
    Each fine window ran from the ramp's crossing of the threshold to the decision's end, about 49 ns, of which the first 28 ns are the comparator's output stage slewing at about 35 mV/ns, which ngspice's error control follows with steps of 2 ns or less. The windows now start 6 ns before the set pulse rises through 5 % of the supply, before the output buffer leaves its rail. At code 32 at tt on the extraction a trim code took 2469 points in its fine pass against 4406, and read 1.243464 MHz against 1.243519 MHz (0.004 %), with the same shortest phases (trim code runs of commit 1b67ea3's benches with either window).
 

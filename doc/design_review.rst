@@ -56,7 +56,7 @@ The plan was reviewed before circuit work. Concrete cases were worked through it
      - CI time. A clock entering through an analog source and a bridge makes every edge a breakpoint, 11 to 13 minutes a corner for the channel.
      - loses the 30-minute CI target
      - CLK generated inside the co-simulated sequencer, bridges with set edges; outputs leave the co-simulation 500 ns after their Verilog event so that no analog step is cut back behind the logic
-     - CI prints its own run time (1586 s on 8 cores for the clean-clone run of commit 47355d4); the channel bench still takes about 8 minutes a corner alone, listed as ``channel_runtime`` in ``signoff/pending``
+     - CI prints its own run time (2887 s on 8 cores for the clean-clone run of commit 2a123ff); the channel bench runs its two rigs as two decks side by side and still takes more than 5 minutes a corner, listed as ``channel_runtime`` in ``signoff/pending``
    * - DR10
      - Sequencer current. d_cosim draws no current, so the supply row reads only the analog part; 66 ungated flops draw about 2.4 uA.
      - loses margin, stretch row misreported
@@ -179,5 +179,5 @@ The first landing of the on-chip clock was reviewed on its oscillator, its bench
    * - CR6
      - ``.ci/run`` took 1945 s, with the trim search at all seven corners of its configuration.
      - every landing waits on it
-     - configurations run side by side, the channel's at normal priority and the others under nice 19, with eight workers a corner in the trim search; each bench runs only at the corners its rows name; the fine windows cover the regenerative part of each decision only; the channel bench runs its sensor's and reference's rigs as two decks side by side, and the stimulus deck solves with KLU (design notes "Channel bench time", "Stimulus bench time")
+     - configurations run side by side, the channel's at normal priority and the others under nice 19 with four jobs each, and four workers a corner in the oscillator's benches; each bench runs only at the corners its rows name; the fine windows cover the regenerative part of each decision only; the channel bench runs its sensor's and reference's rigs as two decks side by side, and the stimulus deck solves with KLU (design notes "Channel bench time", "Stimulus bench time")
      - ``.ci/run`` prints its time

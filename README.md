@@ -23,20 +23,22 @@ IMPEL is a filterless impedance-spectroscopy channel in SKY130 for a contact-len
 
 ## Results
 
-The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 8bc60a9 on 2026-12-24. That configuration ended SIGNOFF PASS, as did crossings, dac_core and dac_refbuf; signoff/clock_osc.toml ended SIGNOFF OPEN with its two failures, supply current and decision delay, on `signoff/pending`. Its 38 rows equal, figure by figure, those of the clean-clone run of commit 850f9dc. The whole of `.ci/run` took 3362 s on 8 cores there. The clean-clone run of commit 032b7dd, whose oscillator benches run four workers a corner, gave the same tables of the channel and the oscillator, row by row, and took 2650 s, against the 30 minutes that CI aims at (`ci_time` on `signoff/pending`). The channel's configuration takes about 24 minutes, and the oscillator's, which waits under nice 19 for the cores it leaves, ends about 20 minutes later with its planted fault's trim search. With CLK_SEL low the measurement starts one clock later than in the run of 47355d4, because START now passes two flops, and the typical magnitude error moved from 0.66 % to 0.69 %. The other locked rows have not been compared with the run of 47355d4 figure by figure. The figures in the paragraphs below the table are still those of the run of commit 47355d4.
+The table below is signoff's own specification table (`build/signoff/impel/spec/table.md`), copied unchanged from the `signoff run signoff/impel.toml` that `.ci/run` made on a clean clone of commit 2a123ff on 2026-12-24. That configuration ended SIGNOFF PASS, as did crossings, dac_core and dac_refbuf; signoff/clock_osc.toml ended SIGNOFF OPEN with its two failures, supply current and decision delay, on `signoff/pending`, and its table equals that of the run of commit 8bc60a9 row by row. The whole of `.ci/run` took 2887 s on 8 cores, against the 30 minutes that CI aims at (`ci_time` on `signoff/pending`). The channel's configuration took 1296 s, and the oscillator's, which waits under nice 19 for the cores it leaves, ended 1548 s later with its planted fault's trim search.
+
+Since the clean-clone run of commit 032b7dd the channel bench runs the sensor's and the reference's rigs as two decks side by side (`impel/channel.py`), the stimulus deck solves with KLU in steps of at most 1 us, and the comparator bench's triangle spans plus and minus 4 mV at the same 0.2 mV a clock (design notes, "Channel bench time", "Stimulus bench time", "Comparator and oscillator bench time"). Every row's worst figure moved by less than 0.1 %: the typical magnitude error from 0.69234 to 0.69261 %, the worst harmonic from -52.73 to -52.72 dBc, the mismatch DC from 5.952 to 5.954 mV and, at slow and fast, from 6.586 to 6.592 mV. One locked figure at one corner moved by more. The magnitude error at fast went from 0.4836 % to 0.6568 %, because one conversion of the reference resistor (window 3, sample 0) now reads 138 in place of 137: the reference's rig takes its own time steps, and its codes sit close to their thresholds (codes of `signoff sim signoff/impel.toml channel --corner fast` at commits 666488d and 2de638d compared one by one; the sensor's are equal). The reference's recovered phase at fast moved with it, from 0.4953 to 0.4254 deg. With CLK_SEL low the measurement starts one clock later than in the run of 47355d4, because START passes two flops, and the typical magnitude error moved from 0.66 % to 0.69 % then. From the sensor's recovered admittance on, the figures below the table are still those of the run of commit 47355d4.
 
 Every transistor row simulates the C-only extraction of the drawn reference buffers and DAC core. The other blocks are still simulated from their schematics with estimated wire loads, so signoff marks those rows "met on the schematic". The noise row is the .noise estimate of the specification. The model rows come from the real-number model in `model/`, whose parameters the model bench takes from block simulations at the same corner on the same netlists. The logic rows come from Icarus and from the stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Magnitude error at 2.4 kHz, typical corner | at most 3 | 0.69234 | % | tt | 0.69234 | 0.69234 | met on the schematic |
-| Phase error at 2.4 kHz, typical corner | at most 3 | 0.76433 | deg | tt | 0.76433 | 0.76433 | met on the schematic |
-| Magnitude error at 2.4 kHz, every corner | at most 5 | 0.69234 | % | tt | 0.48356 | 0.69234 | met on the schematic |
-| Phase error at 2.4 kHz, every corner | at most 5 | 0.95175 | deg | slow | 0.6937 | 0.95175 | met on the schematic |
-| Magnitude error at 2.4 kHz, every corner (stretch) | at most 2 | 0.69234 | % | tt | 0.48356 | 0.69234 | met on the schematic (stretch) |
-| Worst of harmonics 2 to 7 across the electrodes | at most -40 | -52.73 | dBc | fast | -52.9 | -52.73 | met on the schematic |
-| Worst of harmonics 2 to 7 across the electrodes, mismatch run | at most -40 | -51.87 | dBc | tt sample 7 | -54.06 | -51.87 | met on the schematic |
-| DC across the electrodes, mismatch run | at most 10 | 5.952 | mV | tt sample 6 | 0.1201 | 5.952 | met on the schematic |
+| Magnitude error at 2.4 kHz, typical corner | at most 3 | 0.69261 | % | tt | 0.69261 | 0.69261 | met on the schematic |
+| Phase error at 2.4 kHz, typical corner | at most 3 | 0.76432 | deg | tt | 0.76432 | 0.76432 | met on the schematic |
+| Magnitude error at 2.4 kHz, every corner | at most 5 | 0.69261 | % | tt | 0.57281 | 0.69261 | met on the schematic |
+| Phase error at 2.4 kHz, every corner | at most 5 | 0.95166 | deg | slow | 0.6939 | 0.95166 | met on the schematic |
+| Magnitude error at 2.4 kHz, every corner (stretch) | at most 2 | 0.69261 | % | tt | 0.57281 | 0.69261 | met on the schematic (stretch) |
+| Worst of harmonics 2 to 7 across the electrodes | at most -40 | -52.72 | dBc | tt | -52.93 | -52.72 | met on the schematic |
+| Worst of harmonics 2 to 7 across the electrodes, mismatch run | at most -40 | -51.85 | dBc | tt sample 7 | -54.04 | -51.85 | met on the schematic |
+| DC across the electrodes, mismatch run | at most 10 | 5.954 | mV | tt sample 6 | 0.1203 | 5.954 | met on the schematic |
 | Input-referred current noise, 100 Hz to 10 kHz | at most 200 | 133.43 | pA | slow temp=70 | 133.43 | 133.43 | met on the schematic |
 | Mean supply current over a measurement | at most 20 | 7.4388 | uA | tt | 7.4388 | 7.4388 | met on the schematic |
 | Mean supply current over a measurement (stretch) | at most 10 | 7.4388 | uA | tt | 7.4388 | 7.4388 | met on the schematic (stretch) |
@@ -55,19 +57,19 @@ Every transistor row simulates the C-only extraction of the drawn reference buff
 | Worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1314 | ns | tt | 0.1314 | 0.1314 | met |
 | Detailed-routing violations of the sequencer | at most 0 | 0 | count | tt | 0 | 0 | met |
 | Conveyor residual output current, mismatch run at every corner | at most 0.8 | 0.77462 | nA | fast sample 13 | 0.024707 | 0.77462 | met on the schematic |
-| Worst of harmonics 2 to 7 across the electrodes, mismatch run at slow and fast | at most -40 | -51.83 | dBc | fast sample 7 | -54.14 | -51.83 | met on the schematic |
-| DC across the electrodes, mismatch run at slow and fast | at most 10 | 6.586 | mV | fast sample 6 | 0.2153 | 6.586 | met on the schematic |
+| Worst of harmonics 2 to 7 across the electrodes, mismatch run at slow and fast | at most -40 | -51.81 | dBc | fast sample 7 | -54.12 | -51.81 | met on the schematic |
+| DC across the electrodes, mismatch run at slow and fast | at most 10 | 6.592 | mV | fast sample 6 | 0.2165 | 6.592 | met on the schematic |
 | Receive-path lag at 2.4 kHz | at most 0.5 | 0.35886 | deg | slow | 0.28973 | 0.35886 | met on the schematic |
 | Phase margin of the conveyor's mirror and follower loop, least and most signal current | at least 45 | 58.373 | deg | fast | 58.373 | 64.482 | met on the schematic |
 | Worst departure of the four dither thresholds from quarter-LSB steps | at most 0.1 | 0.038994 | LSB | fast | 0.0086957 | 0.038994 | met on the schematic |
-| Recovered phase of the reference resistor, which must read 0 deg | at most 5 | 0.55448 | deg | slow | 0.40858 | 0.55448 | met on the schematic |
-| StrongARM comparator offset, mismatch run at every corner | at most 2 | 1.6002 | mV | fast sample 13 | 2.6048e-05 | 1.6002 | met on the schematic |
-| Comparator threshold rising against falling, mismatch run at every corner | at most 0.1 | 0.044592 | LSB | slow sample 1 | 0.0016391 | 0.044592 | met on the schematic |
+| Recovered phase of the reference resistor, which must read 0 deg | at most 5 | 0.55418 | deg | slow | 0.40877 | 0.55418 | met on the schematic |
+| StrongARM comparator offset, mismatch run at every corner | at most 2 | 1.6002 | mV | fast sample 13 | 4.1657e-05 | 1.6002 | met on the schematic |
+| Comparator threshold rising against falling, mismatch run at every corner | at most 0.1 | 0.044593 | LSB | slow sample 1 | 0.0016423 | 0.044593 | met on the schematic |
 | Comparator decision time at a quarter LSB past its threshold, mismatch run at every corner | at most 300 | 74.411 | ns | slow sample 6 | 30.33 | 74.411 | met on the schematic |
 | Sequencer supply current over a measurement at its run clock, from the flow (the plan's budget) | at most 1 | 0.8795 | uA | tt | 0.8795 | 0.8795 | met (stretch) |
 | Sequencer supply current over a measurement on the oscillator at DIV 0, count included, from the flow (the plan's budget) | at most 1.6 | 1.1912 | uA | tt | 1.1912 | 1.1912 | met (stretch) |
 
-The only row missed is the stretch row on the sequencer's current, which holds the flow's estimate (1.19 uA) to the plan's budget of 1.0 uA and gates nothing. The goal `channel_and_sequencer_ua` sums the analog and the sequencer's current to 8.63 uA, against the specification's 20 uA and below its 10 uA stretch. `doc/datasheet.rst` gives each row at each corner with the schematic and extracted figures side by side, the supply current by block, and the plots.
+In the run of commit 2a123ff every row is met. The sequencer's current is 0.880 uA on its run clock and 1.191 uA on the oscillator with its count, from the flow, against the plan's budgets of 1.0 and 1.6 uA. The goal `channel_and_sequencer_ua` sums the analog and the sequencer's current to 8.32 uA, against the specification's 20 uA and below its 10 uA stretch. `doc/datasheet.rst` gives each row at each corner with the schematic and extracted figures side by side, the supply current by block, and the plots.
 
 In the same run, at the typical corner, the channel recovered the bench sensor as 0.3943 uS at 49.77 deg against its analytic 0.3917 uS at 50.34 deg. Its supply current split at tt as follows:
 
@@ -82,7 +84,7 @@ In the same run, at the typical corner, the channel recovered the bench sensor a
 | Analog total | 7.439 |
 | Sequencer (flow bench, gate-level activity at tt_025C_1v80) | 1.189 |
 
-The model read the transistors' uncalibrated magnitude at 2.4 kHz within 0.14 % (agreement bench). The planted faults of the channel's configuration were both caught: a band-2 capacitor unit drawn 1.5 times too large, which the model's sweep sees below band 3, and the quarter samples taken on the step edge, which the sequencer bench sees.
+The model read the transistors' uncalibrated magnitude at 2.4 kHz within 0.14 % (agreement bench). The three planted faults of the channel's configuration were caught in the run of commit 2a123ff: a band-2 capacitor unit drawn 1.5 times too large, which the model's sweep sees below band 3, the quarter samples taken on the step edge, and the stimulus divider one count short, both of which the sequencer bench sees.
 
 ### Drawn blocks
 
@@ -112,7 +114,7 @@ An RC relaxation oscillator (`clock_osc`, `xschem/clock_osc.sch`) can clock the 
 | REF | input | 32.768 kHz from the reader, asynchronous |
 | COUNT[15:0] | on DOUT | clock cycles in 64 REF periods: QIDX 5 carries COUNT[7:0] and QIDX 6 carries COUNT[15:8], after the last sample and before DONE, only with CLK_SEL high (0 if REF did not run) |
 
-The oscillator's rows are in `signoff/clock_osc.toml`, which simulates the extraction of its layout (`layout/clock_osc.tcl`); every row it misses is in `signoff/pending`. `make measure-clock` runs the whole channel on the oscillator outside CI.
+The oscillator's rows are in `signoff/clock_osc.toml`, which simulates the extraction of its layout (`layout/clock_osc.tcl`); every row it misses is in `signoff/pending`. `make measure-clock` runs the whole channel on the oscillator's frequency outside CI; its last run is recorded in the datasheet.
 
 ### Crossings
 
@@ -128,7 +130,7 @@ Build everything and run the tests and the sign-off:
 
     make test
 
-`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the reference buffer, the DAC core and the oscillator with Magic, runs the extraction and model tests with pytest, runs `signoff run` on each configuration in `signoff/`, and draws the datasheet's plots from the channel's run into `build/plots`. The channel's configuration also characterises the real-number model at each corner and sweeps it from 100 Hz to 2.4 kHz, checks the sequencer in Icarus, and takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd. The configurations run side by side, the channel's at normal priority and the others under nice 19, so that they take only the cores it leaves idle, and each writes its log to `build/logs/NAME.log`.
+`make test` netlists the xschem cells, compiles the sequencer with Icarus, draws the reference buffer, the DAC core and the oscillator with Magic, runs the extraction and model tests with pytest, runs `signoff run` on each configuration in `signoff/`, and draws the datasheet's plots from the channel's run into `build/plots`. The channel's configuration also characterises the real-number model at each corner and sweeps it from 100 Hz to 2.4 kHz, checks the sequencer in Icarus, and takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd. The configurations run side by side, the channel's at normal priority with eight jobs and the others under nice 19 with four, so that they take only the cores it leaves idle, and each writes its log to `build/logs/NAME.log`.
 
 The project needs the `signoff` command, with xschem, Magic, netgen, KLayout, ngspice 45 (with d_cosim and Icarus' libvvp), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` on the path, and the SKY130 PDK under `PDK_ROOT`. `.ci/run` installs pytest and matplotlib into a virtual environment under `build/`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`, which holds every figure not met yet and every part not built yet.
 
@@ -142,14 +144,14 @@ Run the shortest bench of each block at the crossings of the ranges, outside CI:
 |---|---|
 | `xschem/` | leaf cells, schematic and symbol each |
 | `spice/` | levels above the leaves: `dac`, `sar_adc`, `impel_channel` |
-| `benches/` | ngspice benches, named as in `signoff/impel.toml`, and the sequencer's Icarus testbenches with their script |
+| `benches/` | ngspice benches, named as in `signoff/impel.toml` (the channel bench's two decks, `channel_sensor.sp` and `channel_reference.sp`, run side by side by `impel/channel.py`), and the sequencer's Icarus testbenches with their script |
 | `rtl/` | sequencer, its clock gate, the code stream writer and the co-simulation wrappers |
 | `model/` | real-number SystemVerilog model of the channel, one module a block, and the block decks that characterise it (`model/decks/`) |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints, the flow script and the bench that times, routes and powers it |
 | `layout/` | Magic scripts that draw the reference buffer, the DAC core and the oscillator, their shared drawing primitives, and the script that draws their pictures |
 | `crossings/` | the configuration that `make crossings` runs at the crossings of the ranges |
 | `records/` | the configuration of long runs outside CI whose results are recorded (`make measure-clock`) |
-| `impel/` | extraction of admittance from the code stream, bench post-processing, the model's characterisation and sweep, the agreement bench, and the oscillator's benches with their resolved-edge transient (`resolve.py`) |
+| `impel/` | extraction of admittance from the code stream, the channel bench and bench post-processing, the model's characterisation and sweep, the agreement bench, and the oscillator's benches with their resolved-edge transient (`resolve.py`) |
 | `tests/` | pytest tests, with their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | configurations (the channel, the drawn reference buffer, the drawn core, the drawn oscillator and the crossing rows), the locked limits and the open items |
 | `doc/` | datasheet, design review table, design notes, crossing results, plots and the scripts that make them |
