@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 RTL := rtl/impel_clock_gate.sv rtl/impel_sequencer.sv
 LOG := rtl/impel_code_log.sv
-COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_pair.vvp build/rtl/impel_cosim_osc.vvp
+COSIM := build/rtl/impel_cosim.vvp build/rtl/impel_cosim_osc.vvp
 
 .PHONY: all netlists rtl layout picture test pytest signoff plots flow measure measure-clock crossings clean
 
@@ -46,10 +46,6 @@ build/layout/%.gds: layout/%.tcl layout/paint.tcl
 	@test -s $@
 
 build/rtl/impel_cosim.vvp: rtl/impel_cosim.sv $(RTL) $(LOG)
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $^
-
-build/rtl/impel_cosim_pair.vvp: rtl/impel_cosim_pair.sv rtl/impel_cosim.sv $(RTL) $(LOG)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 

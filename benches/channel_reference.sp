@@ -8,7 +8,6 @@ IMPEL channel at 2.4 kHz in band 3: the reference resistor's half of the channel
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-
 * keep rref in step with the channel command's --reference-ohm
 .param rref=1.8meg
 

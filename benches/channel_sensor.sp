@@ -10,7 +10,6 @@ IMPEL channel at 2.4 kHz in band 3: the bench sensor's half of the channel bench
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-
 * bench sensor: 100 ohm in series with 20 pF parallel to 4 Mohm
 rser drv_s sensor_mid 100
 cpar sensor_mid sns_s 20p

@@ -7,7 +7,6 @@ IMPEL channel at 2.4 kHz in band 3 on a clean clock at the on-chip clock's frequ
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-
 * osc_hz, the oscillator bench's frequency at the corner, comes in the corner's header from
 * make measure-clock's --at osc_hz; a default here would override it
 
@@ -52,7 +51,6 @@ aout_r [dr_sel16 dr_sel15 dr_sel14 dr_sel13 dr_sel12 dr_sel11 dr_sel10 dr_sel9 d
 + [r_sel16 r_sel15 r_sel14 r_sel13 r_sel12 r_sel11 r_sel10 r_sel9 r_sel8 r_sel7 r_sel6 r_sel5
 +  r_sel4 r_sel3 r_sel2 r_sel1 r_sel0 r_int_rst r_band_en2 r_band_en1 r_band_en0 r_track
 +  r_b7 r_b6 r_b5 r_b4 r_b3 r_b2 r_b1 r_b0 r_d1 r_d0 r_cmp_clk] to_analog
-
 
 .control
 save drv_r sns_r

@@ -7,7 +7,6 @@ IMPEL channel at 2.4 kHz in band 3 on a clean clock at the on-chip clock's frequ
 .include $ROOT/spice/impel_channel.spice
 .include $ROOT/benches/rig.spice
 
-
 * osc_hz, the oscillator bench's frequency at the corner, comes in the corner's header from
 * make measure-clock's --at osc_hz; a default here would override it
 

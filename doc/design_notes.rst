@@ -112,7 +112,7 @@ Channel bench run time
    The channel bench runs two channels for 3.5 ms with a largest time step of 500 ns, set by the co-simulation's output delay, and takes about 9 minutes a corner on one core, against the plan's 5 minutes. It is listed as open.
 
 Two co-simulations in one deck
-   ngspice registers each d_cosim instance in a table of irreversible models, and two instances under the default rank overwrite each other's slot. The channel bench runs both sequencers inside one co-simulation (impel_cosim_pair) instead.
+   ngspice registers each d_cosim instance in a table of irreversible models, and two instances under the default rank overwrite each other's slot. The clean-clock channel deck runs both sequencers inside one co-simulation (impel_cosim_osc) instead, and the channel bench runs each rig as a deck of its own.
 
 Loops closed inside the cells
    The feedback loops of the buffers, the conveyor and the integrator first closed inside their cells, where a deck cannot break them, and the loop-gain benches called a script that rewrote the cell netlist of the run by device name. An extraction renames devices, so every loop now closes one level up through a port of its leaf: FB of the reference and output buffers (wired to their outputs in dac_core and spice/dac.spice) and INA of the integrator (wired to INN in every instance). The benches open each loop at that port with a series and a shunt source and no netlist editing. On the previous output buffer this read the same 57.4 deg at fast as the netlist edit, and on the integrator the same 50.8 deg at tt.
@@ -206,7 +206,7 @@ Channel bench time
    The cost was in the two rigs sharing one deck. Over the first 1 ms at tt (ngspice runs of the bench's own deck, cut short, beside other runs), both rigs took 198 s and 8981 points, the sensor's rig alone 72 s and 8473 points: each rig's edges set the other's steps, and the matrix of both took 2.6 times as long a point as one rig's. KLU in place of Sparse took 167 s and 61 s. The two rigs share nothing but the corner, so the bench is now two decks, ``benches/channel_sensor.sp`` and ``benches/channel_reference.sp``, run side by side by ``impel/channel.py``. With KLU each half took about 250 s at tt, and ``signoff sim signoff/impel.toml channel --corner tt`` took 261 s and read a magnitude error of 0.69249 % against 0.692342 %, a phase error of 0.764589 against 0.764333 deg, 7.43854 against 7.43877 uA and a reference phase of 0.408676 against 0.408582 deg (the clean-clone run of commit 032b7dd), all within 0.04 %. A 1 us maximum step took the sensor's half from 247 s to 234 s, and was not taken. In the clean-clone run of commit 33acc55 the reference's half at slow crawled with KLU: after 25 minutes of CPU it had reached 1.79 ms of 3.52 ms, while the sensor's half at slow ended in 7.5 minutes. Over the first 1 ms at slow the reference's deck took 100 s with Sparse and had not finished after 230 s with KLU, so the channel decks solve with Sparse again and the run was stopped.
 
 Stimulus bench time
-   The stimulus bench runs 51 times in CI (nominal and 16 samples at tt, slow and fast), about 89 s each at tt. KLU took it to 71 s, and a 1 us maximum step, with the sequencer's outputs 1 us after their events, to 57 s; the staircase's steps are breakpoints, and 1 us still gives 60 points a period of the 7th harmonic. At tt the worst harmonic read -52.72 against -52.74 dBc and the largest DC 0.3734 against 0.3717 mV (0.46 %). A 2 us step took 61 s, because more steps were rejected.
+   The stimulus bench runs 51 times in CI (nominal and 16 samples at tt, slow and fast), about 89 s each at tt. KLU took it to 71 s, and a 1 us maximum step, with the sequencer's outputs 1 us after their events, to 57 s; the staircase's steps are breakpoints, and 1 us still gives 60 points a period of the 7th harmonic. At tt the worst harmonic read -52.72 against -52.74 dBc and the largest DC 0.3734 against 0.3717 mV (0.46 %). A 2 us step took 61 s, because more steps were rejected (ngspice runs of the bench's tt deck from the clean-clone run of commit 032b7dd, changed one setting at a time; ``signoff sim signoff/impel.toml stimulus --corner tt --samples 0`` gave the same figures with both changes).
 
 Comparator and oscillator bench time
    The comparator bench runs its triangle with 2 ns steps throughout, 134837 points in 34 s a sample (48 samples in CI). With a 10 ns or 20 ns maximum step the decisions went wrong (the threshold read -7.4 mV against 0.80 mV), and with breakpoints every 2 ns only around the clock's edges and 50 ns elsewhere the run kept 96122 points and moved the hysteresis by 3.5 %. The steps are kept, and the triangle now spans +-4 mV in 40 clocks each way in place of +-8 mV in 80, with the same 0.2 mV a clock on the same grid of input values, twice the 2 mV of the offset row. Sample 1 at tt then took 16.6 s and read 0.799994 mV of threshold and 0.0088374 mV of hysteresis against 0.799993 and 0.0088357 mV (ngspice runs of the bench's own deck). The trim search's coarse pass at 5 ns or 10 ns in place of 2 ns put OSC's falling edges 7 to 23 ns early against the fine pass, and at 10 ns found one set pulse of four, and a fine pass with 5 ns or 10 ns outside its windows moved code 32 by 0.018 % and 0.06 %; the oscillator's steps are unchanged (runs of code 32 of ``signoff sim signoff/clock_osc.toml clock_trim --corner tt``).

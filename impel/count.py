@@ -1,15 +1,12 @@
-"""Channel post of a run on a clean clock, with the sequencer's frequency count checked.
+"""Frequency count check of a run on a clean clock.
 
 The clock's frequency is the run's osc_hz parameter (SIGNOFF_OSC_HZ). Over REF_PERIODS periods
 of REF the counter must read that frequency times REF_PERIODS / REF_HZ, within one count.
 """
 
-import argparse
 import os
-import sys
-from pathlib import Path
 
-from impel import extract, post
+from impel import extract
 
 COUNT_TOLERANCE = 1
 
@@ -47,26 +44,3 @@ def clock_from_environment():
         return float(os.environ["SIGNOFF_OSC_HZ"])
     except (KeyError, ValueError):
         return None
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m impel.count")
-    parser.add_argument("--run", type=Path, default=None)
-    args, rest = parser.parse_known_args(argv)
-    run = args.run or Path(os.environ.get("SIGNOFF_DIR", "."))
-    status = post.main(rest + ["--run", str(run)])
-
-    clock_hz = clock_from_environment()
-    if clock_hz is None:
-        print("count check: SIGNOFF_OSC_HZ is not set; run with --at osc_hz=...", file=sys.stderr)
-        return 1
-    lines, failures = check({"sensor": run, "reference": run}, clock_hz)
-    for line in lines:
-        print(line)
-    for failure in failures:
-        print(failure, file=sys.stderr)
-    return 1 if failures else status
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,7 +1,7 @@
 // d_cosim lists the ports in declaration order, each vector MSB first:
 //   inputs  [7:0]  = RST_N START BAND[1] BAND[0] CMP_S CMP_R OSC REF
-//   then taps and control of the sensor channel, then of the reference channel, as in
-//   impel_cosim_pair
+//   then taps [16:0] and control [17:0] of the sensor channel, then of the reference channel,
+//   each as in impel_cosim
 // Both channels run from OSC with CLK_SEL high. OSC arrives through a bridge, so every one of
 // its edges is a breakpoint of the analog side.
 //
