@@ -1,7 +1,7 @@
 IMPEL impedance-spectroscopy channel
 ====================================
 
-IMPEL measures the admittance of a biofilm electrode from 100 Hz to 2.4 kHz for a contact-lens infection monitor, in SKY130 on 1.8 V. It needs no mixer and no filter. A two-string resistor DAC drives the drive electrode (DRV) with a 17-level sine staircase of 200 mV peak around VCOM, 32 steps a period. A current conveyor holds the sense electrode (SNS) at VCOM and passes one eighth of the electrode current to an integrator, whose capacitor the BAND pins choose from a 44 pF MIM bank. An 8-bit SAR ADC samples the integrator in the middle of DAC steps 8, 16, 24 and 0, the quarter boundaries of the period. The quarter differences give the in-phase and quadrature charges, in which DC cancels and each odd harmonic is weighted by the inverse of its order. The extraction code in ``impel/extract.py`` turns the codes of four windows into admittance, referred to the fundamental of the electrode voltage.
+IMPEL measures the admittance of a biofilm electrode from 100 Hz to 2.4 kHz for a contact-lens infection monitor, in SKY130 on 1.8 V. It needs no mixer and no filter. A two-string resistor DAC drives the drive electrode (DRV) with a 17-level sine staircase of 200 mV peak around VCOM, 32 steps a period. A current conveyor holds the sense electrode (SNS) at VCOM and passes one eighth of the electrode current to an integrator, whose capacitor the BAND pins choose from a 44 pF MIM bank. An 8-bit SAR ADC samples the integrator in the middle of DAC steps 8, 16, 24 and 0, the quarter boundaries of the period. The quarter differences give the in-phase and quadrature charges, in which DC cancels and each odd harmonic is weighted by the inverse of its order. The extraction code in ``impel/extract.py`` turns the codes of four windows into admittance, referred to the fundamental of the measured electrode voltage.
 
 .. code-block:: text
 
@@ -27,7 +27,7 @@ Operation
 
 A measurement starts on a rising START. The sequencer runs one settling period and then four windows of two periods each. Each window releases the integrator one DAC step before its first sample, takes five samples V0 to V4 one quarter period apart, from the stimulus peak to the next peak, and resets the integrator again. The four windows shift the comparator threshold by 0, 1/4, 1/2 and 3/4 LSB through two dither capacitors, so their quantization errors average while the shift cancels in each window. DONE rises after the twentieth conversion, and the DAC parks on its middle tap, as it does in reset and while idle, so no DC reaches the electrode.
 
-A conversion leaves DOUT with DVALID high for one clock and QIDX naming the sample. The in-phase and quadrature sums of a window are I = Q1 - Q2 - Q3 + Q4 and Q = Q3 + Q4 - Q1 - Q2 with Qk = C (Vk - V(k-1)), and the electrode current phasor is 8 (w/4) (I + jQ), referred to sin(wt) from the middle of step 0. Magnitude is scaled by one gain, measured on a 1.8 Mohm reference resistor in band 3 at 2.4 kHz at the same corner. The other bands rely on the capacitor ratio. Phase and DC are untrimmed.
+A conversion leaves DOUT with DVALID high for one clock and QIDX naming the sample. The in-phase and quadrature sums of a window are I = Q1 - Q2 - Q3 + Q4 and Q = Q3 + Q4 - Q1 - Q2 with Qk = C (Vk - V(k-1)), and the electrode current phasor is 8 (w/4) (I + jQ), referred to sin(wt) from the middle of step 0. Magnitude is scaled by one gain, measured on a 1.8 Mohm reference resistor in band 3 at 2.4 kHz at the same corner. The other bands rely on the capacitor ratio. Phase and DC are untrimmed. The channel does not measure the electrode voltage. Phase holds only against the fundamental of DRV - SNS measured by the reader over the same periods, which lags the middle of step 0 by about 9.5 deg at 2.4 kHz at tt (design notes, "Output buffer modelled as one pole").
 
 .. list-table:: Bands
    :header-rows: 1
@@ -75,7 +75,7 @@ The analog channel (``impel_channel``, ``spice/impel_channel.spice``) and the se
      - VCOM + 0.6 V and VCOM - 0.6 V, from sources of 100 ohm or less; string 1 draws 0.4 uA
    * - IBIAS
      - input
-     - 100 nA drawn out of the pin
+     - 100 nA fed into the pin, which sinks it to VSS
    * - DRV
      - analog output
      - drive electrode, VCOM plus and minus 0.2 V

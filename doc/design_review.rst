@@ -129,6 +129,11 @@ The signed-off channel and the plan for the on-chip clock were reviewed in turn.
      - a measurement that ends at once with wrong codes
      - two flops ahead of the edge detector; START is documented as asynchronous
      - ``benches/sequencer_tb.sv``: 16 START pulses at phases from a fixed-seed generator, each checking that the counter, period count and phase are cleared (locked row ``logic_bench``)
+   * - SR3
+     - The datasheet drew IBIAS out of the pin and omitted the electrode voltage's 9.5 deg lag behind step 0 at 2.4 kHz.
+     - unbiased channel; lag read as phase error
+     - datasheet corrected
+     - bench ``channel``: feeds IBIAS, divides by DRV - SNS
    * - LR2
      - A trim of plus and minus 20 % cannot reach 1.2288 MHz at the locked corners, where the untrimmed frequency is 0.79 and 1.28 of typical. A trim linear in R, C or current cannot give a span of 1.8 in steps of at most 1.2 %.
      - breaks the trim-range row
